@@ -1,0 +1,43 @@
+# Fusarow build and checks
+
+CONFIG := signoff/fusarow.toml
+BUILD := build
+GENERATED := ip/array.sp benches/march.sp benches/access.sp benches/wake.sp benches/sleep.sp benches/power.sp
+
+.PHONY: all sim test unit logic signoff clean
+
+all: $(BUILD)/rtl/sequencer.sp $(GENERATED)
+
+# sequencer netlist and its SPICE view
+$(BUILD)/rtl/sequencer.sp: rtl/sequencer.sv scripts/build_sequencer.sh scripts/synth_sequencer.tcl scripts/spice_view.py
+	scripts/build_sequencer.sh $(BUILD)/rtl
+
+# typed-out array and macro benches
+ip/array.sp: scripts/gen_array.py
+	python3 scripts/gen_array.py $@
+
+benches/march.sp benches/access.sp benches/wake.sp benches/sleep.sp benches/power.sp &: scripts/gen_benches.py
+	python3 scripts/gen_benches.py benches
+
+# march at typical, both speeds
+sim: all
+	signoff sim $(CONFIG) march --corner tt --at speed=0,1
+
+unit: all
+	python3 -m pytest -q tests
+
+logic: all
+	iverilog -g2012 -o $(BUILD)/rtl/smoke_rtl.vvp tests/sequencer_smoke_tb.sv rtl/sequencer.sv \
+	  $(BUILD)/rtl/sg13g2_stdcell_functional.v $(BUILD)/rtl/sg13g2_udp.v
+	vvp -n $(BUILD)/rtl/smoke_rtl.vvp
+	iverilog -g2012 -o $(BUILD)/rtl/smoke_netlist.vvp tests/sequencer_smoke_tb.sv $(BUILD)/rtl/sequencer.v \
+	  $(BUILD)/rtl/sg13g2_stdcell_functional.v $(BUILD)/rtl/sg13g2_udp.v
+	vvp -n $(BUILD)/rtl/smoke_netlist.vvp
+
+signoff: all
+	signoff run $(CONFIG)
+
+test: unit logic signoff
+
+clean:
+	rm -rf $(BUILD)

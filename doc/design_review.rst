@@ -1,0 +1,121 @@
+Design review
+=============
+
+The plan was reviewed before design work by readers who had no part in it. They worked concrete
+cases through it and reported only faults that they could show. A second reading of the plan
+added cases C1 to C5. The table keeps each finding, its failing case, its severity, the fix and
+the test or run that covers it. A case marked open is on ``signoff/pending``.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 8 30 27
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run
+   * - R1
+     - With one replica section, detector and SAE driver delays dominate, so SPEED raises the
+       WL-to-SAE delay by only 1.2 to 1.45 times.
+     - high
+     - Two identical replica sections. Section two starts through the same number of gates as
+       the SAE path, so the fixed delay doubles too.
+     - ``access`` bench prints ``wl_sae_fast_ns``, ``wl_sae_slow_ns``, ``wl_sae_ratio`` and
+       both splits at every corner.
+   * - R2
+     - PRE_N fell before the far word line and SAE, so precharge fought open cells and firing
+       latches.
+     - medium
+     - PRE_N falls only when RWLOFF shows RWL low. SAE is the detector AND RD AND RWL.
+     - ``access`` bench prints ``overlap_pre_wl_ns`` and ``overlap_pre_sae_ns`` (both must be
+       negative) and ``pre_before_wl_ns`` at every corner.
+   * - R3
+     - The read mux followed CSEL alone and the output latch was not qualified by SAE, so Q
+       followed a write.
+     - medium
+     - The read mux opens only while RD is high. The output latch's set and reset are gated by
+       SAE and ISO.
+     - ``access`` bench reads word 31, writes the inverse to word 1, checks Q at the end of the
+       write (counted in ``errors``), then reads word 1, at every corner.
+   * - R4
+     - A CLK edge 0.15 ns after SLEEP could start an access after sleep entry had checked BUSY.
+     - high
+     - READY falls at once, sleep entry waits at least 1 ns (a delay line) and for the access
+       to end. SLEEP has a 1 ns setup time to CLK.
+     - Icarus smoke bench ``tests/sequencer_smoke_tb.sv``. The ±1 ns sweep of the logic bench
+       and the transistor case at ss are open.
+   * - R5
+     - The sleep-current budget named no corner and no device size.
+     - medium
+     - Off currents stated per device at ff, 1.32 V, 85 °C. The bench measures after VDDP has
+       settled.
+     - ``sleep`` bench at ff prints ``i_sleep_ua``, ``vddp_settled_v`` and
+       ``vddp_drift_mv_per_us``.
+   * - R6
+     - A ratioed inverter cannot report VDDP at 90 %, so ISO could lift with the latch nodes
+       mid-rail.
+     - high
+     - A Schmitt trigger with a footer disabled while HDR is high gives a coarse PWR_OK, which
+       only starts one replica-only cycle. Its DONE releases CLAMP and ISO.
+     - ``wake`` bench, including a wake from a collapsed VDDP, at every corner. The DC sweep of
+       the detector's trip points is open.
+   * - R7
+     - Reset left outputs unknown, and HDR could stay high at power-up.
+     - high
+     - RST_N forces every output (HDR low, PRE_N low, CLAMP, RCLAMP and ISO high). ROW, CSEL,
+       DIN and SPD clear once WLEN is low. Power-up runs the wake cycle without a clock.
+     - Icarus smoke bench from X on the RTL and the synthesised netlist. Every macro bench
+       starts from a reset.
+   * - R8
+     - VDDP falls by about 1 mV in 1 µs at ss, so a wake bench would never see a VDDP ramp,
+       and cell benches fed from {vdda} ran at the wrong supply.
+     - medium
+     - The wake bench adds a wake from a VDDP discharged during a second sleep. The snm and wm
+       benches feed the cells from {vdd}.
+     - ``wake`` bench prints ``t_wake_sleep_ns`` and ``t_wake_collapsed_ns``. The snm and wm
+       decks' supply names {vdd}.
+   * - R9
+     - A minimum pull-up cannot be written at sf and cold.
+     - high
+     - Pull-up 0.15/0.45 µm.
+     - ``wm`` bench at sf with the minimum pull-up (kept in ``doc/failures.rst``), then with
+       the long pull-up. ``snm`` bench at fs.
+   * - R10
+     - The march overran the 30-minute run limit.
+     - medium
+     - The march runs once per speed. The wake bench preloads the array by ``.ic`` and stops
+       CLK during sleep. KLU and a 1 ns step limit keep the march under the limit.
+     - CPU time of every bench in the README.
+   * - C1
+     - SLEEP rising 0.1 ns after a read's CLK edge let ISO and RCLAMP rise before the output
+       latch had set, so Q kept the old word.
+     - high
+     - Sleep entry waits for BUSY clear, RWLOFF high, PRE_N low and DONE low.
+     - ``wake`` bench raises the first SLEEP 0.1 ns after a read's CLK edge and checks that read
+       and every later one. Icarus smoke bench.
+   * - C2
+     - ISO also masked DONE, which the replica-only wake cycle must see.
+     - high
+     - DONE and RWLOFF have their own isolation control, released when PWR_OK is high. ISO stays
+       high for the output latches until the wake cycle has ended.
+     - ``wake`` bench (READY rises only through that cycle). Icarus smoke bench.
+   * - C3
+     - READY rose after wake-up while the replica bitline was still discharged.
+     - high
+     - READY rises only once RWLOFF is high, PRE_N is low and DONE is low again.
+     - ``wake`` bench clocks its first read 1 ns after READY, the least allowed time.
+   * - C4
+     - READY rises asynchronously and gates the CLK capture with no timing rule.
+     - medium
+     - Pin rule: EN stays low from SLEEP's rise and during reset until READY has been high for
+       1 ns before CLK.
+     - ``wake`` bench follows the rule. Its check in the logic bench is open.
+   * - C5
+     - The PMOS read mux stopped passing the low side near its threshold, so the slow split was
+       hardly larger than the fast one, and only the slow one was reported.
+     - medium
+     - Transmission-gate read mux, a one-stage sense-enable gate and six replica cells per
+       section shorten the fast delay. Both splits are printed.
+     - ``access`` bench counts an access error unless the slow split is at least 1.3 times the
+       fast split.

@@ -1,0 +1,9 @@
+// Cell that the kit does not have
+module small(A, Y);
+  input A;
+  output Y;
+  sg13g2_inv_3 _0_ (
+    .A(A),
+    .Y(Y)
+  );
+endmodule
