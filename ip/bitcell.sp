@@ -7,7 +7,7 @@ XPG BL WL Q VSS sg13_lv_nmos w=0.15u l=0.18u ng=1
 * pull-down: exactly twice the pass-gate width, for read stability
 XPD Q QB VSS VSS sg13_lv_nmos w=0.30u l=0.13u ng=1
 * pull-up: long channel so that the pass gate can overpower it at sf and cold
-XPU Q QB VDDA VDDA sg13_lv_pmos w=0.15u l=0.13u ng=1
+XPU Q QB VDDA VDDA sg13_lv_pmos w=0.15u l=0.45u ng=1
 .ends halfcell
 
 * two halfcells cross-coupled, storage nodes q and qb

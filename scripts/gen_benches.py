@@ -96,20 +96,21 @@ class Bench:
     def write(self, cycle, address, data, speed=None):
         self.access(cycle, address, data, write=True, speed=speed)
 
+    def crossing(self, name, node, after_ns):
+        """First time after after_ns at which node crosses half supply, or 1 s if it never does."""
+        self.control += [f"meas tran {name}_from find v({node}) at={after_ns:.3f}n",
+                         f"let {name}_moved = (time gt {after_ns * 1e-9:.6e}) * ((v({node}) gt half) ne ({name}_from gt half))",
+                         f"let {name} = minimum(time + (1 - {name}_moved))"]
+
     def q_time(self, cycle, name):
-        """Clock edge to the last Q bit crossing half supply."""
+        """Clock edge to the last Q bit crossing half supply; a bit that never moves gives about 1e9 ns."""
         self.control.append(f"meas tran {name}_clk when v(clk)=half rise=1 td={self.edge(cycle) - 1:.3f}n")
         for i in range(BITS):
-            self.control.append(f"let q{i}_half = v(q{i}) - half")
-            self.control.append(f"meas tran {name}_q{i} when q{i}_half=0 td={self.edge(cycle):.3f}n")
-        latest = f"{name}_q0"
+            self.crossing(f"{name}_q{i}", f"q{i}", self.edge(cycle))
+        self.control.append(f"let {name}_last = {name}_q0")
         for i in range(1, BITS):
-            self.control.append(f"let {name}_last = {latest}")
-            self.control.append(f"if {name}_q{i} gt {name}_last")
-            self.control.append(f"let {name}_last = {name}_q{i}")
-            self.control.append("end")
-            latest = f"{name}_last"
-        self.control.append(f"let {name}_ns = ({latest} - {name}_clk) * 1e9")
+            self.control.append(f"let {name}_last = max({name}_last, {name}_q{i})")
+        self.control.append(f"let {name}_ns = ({name}_last - {name}_clk) * 1e9")
 
     # deck text
     def sources(self):
@@ -397,12 +398,13 @@ def wake():
         if which:
             control += ["let sleep_half = v(sleep) - half",
                         f"meas tran wake_{name}_start when sleep_half=0 fall=1 td={sleep_end - 5:.3f}n"]
-            latest = []
             for i in range(BITS):
-                control += [f"meas tran wake_{name}_q{i} when q{i}_half=0 td={sleep_end:.3f}n"]
+                control += [f"meas tran wake_{name}_q{i}_from find v(q{i}) at={sleep_end:.3f}n",
+                            f"let wake_{name}_q{i}_moved = (time gt {sleep_end * 1e-9:.6e}) * ((v(q{i}) gt half) ne (wake_{name}_q{i}_from gt half))",
+                            f"let wake_{name}_q{i} = minimum(time + (1 - wake_{name}_q{i}_moved))"]
             control.append(f"let wake_{name}_last = wake_{name}_q0")
             for i in range(1, BITS):
-                control += [f"if wake_{name}_q{i} gt wake_{name}_last", f"let wake_{name}_last = wake_{name}_q{i}", "end"]
+                control.append(f"let wake_{name}_last = max(wake_{name}_last, wake_{name}_q{i})")
             control.append(f"let wake_{name}_ns = (wake_{name}_last - wake_{name}_start) * 1e9")
 
     # retention: every storage node just before each wake
@@ -416,7 +418,7 @@ def wake():
                 retention += [f"meas tran k_{name}_{word}_{bit} find v({cell}.qb) at={moment:.3f}n",
                               f"let lost = lost + (k_{name}_{word}_{bit} {relation} half)"]
                 bench.saves.add(f"v({cell}.qb)")
-    bench.control += [f"let q{i}_half = v(q{i}) - half" for i in range(BITS)] + control + retention + [
+    bench.control += control + retention + [
         "let t_wake_ns = max(wake_one_ns, wake_two_ns)",
         "let retained = (lost eq 0) * (errors eq 0)",
         'echo "t_wake_ns = $&t_wake_ns"',

@@ -26,11 +26,6 @@ dc vgn 0 1.2 0.0005
 meas dc vtn_aged find v(gn) when i(vdn)=-NMOS_CURRENT
 dc vgp 0 -1.2 -0.0005
 meas dc vtp_aged find v(gp) when i(vdp)=PMOS_CURRENT
-
-echo vtn_fresh = $&vtn_fresh
-echo vtn_aged = $&vtn_aged
-echo vtp_fresh = $&vtp_fresh
-echo vtp_aged = $&vtp_aged
 quit
 .endc
 
