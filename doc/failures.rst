@@ -47,11 +47,20 @@ Fast WL-to-SAE delay too long for a useful slow split
 Simulation
 ----------
 
-Timestep too small in the power bench
-   ``power`` bench at tt stopped with 'timestep too small' at node vdd, at 15.6 ns with Gear
-   integration and KLU, and at 115.6 ns with trapezoidal integration and KLU. Both times were about
-   0.6 ns after the inputs changed. The cause was not isolated. Fix: ``rshunt=1e9``, which let
-   both methods finish (210 µA with Gear, 226 µA with trapezoidal integration). Gear is kept.
+Timestep too small in the macro benches
+   Several runs under ``signoff sim`` stopped with 'timestep too small' at node vdd, each about
+   0.5 ns after the inputs changed: ``power`` at tt at 15.6 ns (Gear, KLU) and at 115.6 ns
+   (trapezoidal, KLU), the planted write-mux fault in ``access`` at tt at 55.5 ns (Gear, KLU,
+   ``rshunt=1e9``, three times at the same time point) and ``march`` at tt, speed 0, at 655 ns
+   (Gear, KLU, ``rshunt=1e9``). The same decks run by hand, outside signoff, often finished, so
+   those hand runs were not used as evidence. The cause was not isolated. A VDD decoupling capacitor and MOS instead of MIM decaps
+   did not move the fault's failure point. See the option choice below.
+
+``rshunt`` hid the sleep current
+   ``rshunt=1e9`` puts 1 nS from every node to ground, and so about 1 nA on every node near VDD. A
+   16-cell column at ff, 85 °C, run by hand, drew 76.7 nA with it against 12.0 nA without it, and
+   the first ``sleep`` run at ff gave 3.86 µA, of which the array alone drew 1.20 µA in a split-supply
+   copy of the bench. Fix: no ``rshunt`` in any bench.
 
 Macro transient too slow for the run limit
    ``access`` bench at tt took 13.6 CPU minutes for 102 ns with ``reltol=1e-4`` and a 10 ps

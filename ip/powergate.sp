@@ -9,6 +9,9 @@ XHDR VDDP HDR VDD VDD sg13_lv_pmos w=20u l=0.13u ng=10
 XDC1 VDDP VSS cap_cmim w=18u l=18u
 XDC2 VDDP VSS cap_cmim w=18u l=18u
 
+* decoupling on VDD beside the header, for the sequencer's and drivers' switching current
+XDCV VDD VSS cap_cmim w=15u l=15u
+
 * enable: detector runs only while the header is on
 XENP ENB HDR VDD VDD sg13_lv_pmos w=0.3u l=0.13u ng=1
 XENN ENB HDR VSS VSS sg13_lv_nmos w=0.15u l=0.13u ng=1

@@ -28,7 +28,7 @@ module sequencer (
     output logic       READY
 );
 
-  logic accept, busy, busy_rst_n, data_rst_n, we_q, rd_q, active;
+  logic accept, accept_drive, busy, busy_rst_n, data_rst_n, we_q, rd_q, active;
   logic iso_in, iso_in_n, done_i, rwloff_i;
   logic awake, asleep, wake_busy, wake_done;
   logic sleep_late, sleep_go, wake_start, wake_seen, wake_go;
@@ -47,19 +47,24 @@ module sequencer (
   assign READY  = ~SLEEP & awake & RST_N;
   assign accept = EN & READY;
 
+  // Drive the capture enables
+  // Sixteen capture muxes load one gate too heavily at ss, where EN rising 1 ns before CLK
+  // then missed the address, so a kit buffer drives them.
+  (* keep *) sg13g2_buf_4 u_accept (.X(accept_drive), .A(accept));
+
   // Set BUSY on an accepted edge
   assign busy_rst_n = RST_N & ~done_i;
 
   always_ff @(posedge CLK or negedge busy_rst_n)
     if (!busy_rst_n) busy <= 1'b0;
-    else if (accept) busy <= 1'b1;
+    else if (accept_drive) busy <= 1'b1;
 
   // Capture the access type
   always_ff @(posedge CLK or negedge RST_N)
     if (!RST_N) begin
       we_q <= 1'b0;
       rd_q <= 1'b0;
-    end else if (accept) begin
+    end else if (accept_drive) begin
       we_q <= WE;
       rd_q <= ~WE;
     end
@@ -74,7 +79,7 @@ module sequencer (
       CSEL <= 1'b0;
       DIN  <= '0;
       SPD  <= 1'b0;
-    end else if (accept) begin
+    end else if (accept_drive) begin
       ROW  <= A[4:1];
       CSEL <= A[0];
       DIN  <= D;

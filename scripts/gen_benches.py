@@ -280,7 +280,7 @@ def power():
 
 
 SLEEP_START = 45.0      # ns
-SLEEP_SETTLE = 20000.0  # ns, VDDP decays for microseconds at ff
+SLEEP_SETTLE = 10000.0  # ns, VDDP decays for microseconds at ff
 
 
 def sleep():
