@@ -59,6 +59,16 @@ XPB1 R3B R2 WLEN PB1 VDDP VDD VSS rowdec_pre
 XPB2 R3 R2B WLEN PB2 VDDP VDD VSS rowdec_pre
 XPB3 R3 R2 WLEN PB3 VDDP VDD VSS rowdec_pre
 
+* estimated wire of the predecode lines, about 30 um along the drivers
+CWPA0 PA0 VSS 6f
+CWPA1 PA1 VSS 6f
+CWPA2 PA2 VSS 6f
+CWPA3 PA3 VSS 6f
+CWPB0 PB0 VSS 6f
+CWPB1 PB1 VSS 6f
+CWPB2 PB2 VSS 6f
+CWPB3 PB3 VSS 6f
+
 * row drivers, row = 4 * (R3 R2) + (R1 R0)
 XD0 PA0 PB0 WL0 VDDP VDD VSS rowdec_driver
 XD1 PA1 PB0 WL1 VDDP VDD VSS rowdec_driver
@@ -82,6 +92,7 @@ XPR VDDP VDDP RWLEN PR VDDP VDD VSS rowdec_pre
 XDR PR VDDP RWL VDDP VDD VSS rowdec_driver
 
 * always-on clamps, gates on VDD, hold every word line low while VDDP is down
+* 0.3 um holds a floating line against the cells' coupling and adds little load when off
 XC0 WL0 CLAMP VSS VSS sg13_lv_nmos w=0.3u l=0.13u ng=1
 XC1 WL1 CLAMP VSS VSS sg13_lv_nmos w=0.3u l=0.13u ng=1
 XC2 WL2 CLAMP VSS VSS sg13_lv_nmos w=0.3u l=0.13u ng=1

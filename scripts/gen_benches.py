@@ -280,7 +280,7 @@ def power():
 
 
 SLEEP_START = 45.0      # ns
-SLEEP_SETTLE = 10000.0  # ns, VDDP decays for microseconds at ff
+SLEEP_SETTLE = 20000.0  # ns, VDDP decays for microseconds at ff
 
 
 def sleep():
@@ -295,8 +295,8 @@ def sleep():
     window = 2000.0
     bench.control += [
         "let supply = -i(vvdd) - i(vvdda)",
-        f"meas tran sleep_mean avg supply from={stop - window:.3f}n to={stop:.3f}n",
-        f"meas tran vddp_end find v(xdut.vddp) at={stop:.3f}n",
+        f"meas tran sleep_mean avg supply from={stop - window:.3f}n to={stop - 1:.3f}n",
+        f"meas tran vddp_end find v(xdut.vddp) at={stop - 1:.3f}n",
         f"meas tran vddp_before find v(xdut.vddp) at={stop - window:.3f}n",
         "let i_sleep_ua = sleep_mean * 1e6",
         f"let vddp_drift_mv_per_us = (vddp_end - vddp_before) * 1000 / {window / 1000:.3f}",
