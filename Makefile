@@ -2,7 +2,8 @@
 
 CONFIG := signoff/fusarow.toml
 BUILD := build
-GENERATED := ip/array.sp benches/march.sp benches/access.sp benches/wake.sp benches/sleep.sp benches/power.sp
+GENERATED := ip/array.sp benches/march.sp benches/access.sp benches/wake.sp benches/sleep.sp benches/power.sp \
+  benches/snm.sp benches/wm.sp
 
 .PHONY: all sim test unit logic signoff clean
 
@@ -18,6 +19,9 @@ ip/array.sp: scripts/gen_array.py
 
 benches/march.sp benches/access.sp benches/wake.sp benches/sleep.sp benches/power.sp &: scripts/gen_benches.py
 	python3 scripts/gen_benches.py benches
+
+benches/snm.sp benches/wm.sp &: scripts/gen_margin_decks.py
+	python3 scripts/gen_margin_decks.py --out benches
 
 # march at typical, both speeds
 sim: all

@@ -4,6 +4,40 @@ Design failures
 Each failure met while building the macro, with its cause and fix. Figures are from the
 schematic unless a note says otherwise, and each names the run that showed it.
 
+Bitcell
+-------
+
+Read SNM missed at ff with a 0.13 µm pass gate
+   ``snm`` bench at ff, 1.08 V, two samples: rsnm_m4s_mv was 47.06 and 39.97 mV against the
+   40 mV limit with PG 0.15/0.13 µm. PG 0.15/0.16 µm gave 58.03 and 51.13 mV, and PG 0.15/0.18 µm
+   gives 64.68 and 57.89 mV, which is the cell that is kept. The longer pass gate also raised the
+   write margin at sf (287.56 to 322.69 mV in sample 1), which fits the kit's 0.18 µm nmos having a
+   lower threshold than the 0.13 µm one. That reason was not checked on its own.
+
+Minimum pull-up at sf (R9)
+   ``wm`` bench at sf, 1.08 V, two samples, with a 0.15/0.13 µm pull-up: wm_m4s_mv was 171.79 and
+   173.48 mV with the 0.13 µm pass gate, and 180.26 and 183.02 mV with the 0.18 µm pass gate. The
+   row was met, so the miss that the review predicted was not reproduced in this bench. Its sigma
+   was 26 to 29 mV against the 33 mV that the review estimated. The 0.15/0.45 µm pull-up is kept
+   (322.69 and 323.70 mV) for its margin and its lower leakage.
+
+Closed-loop DC write sweep
+   A DC sweep of the bitline through 500 closed cells fell back to gmin or source stepping seven or
+   eight times a run. The stepping rewrote cells that had not flipped yet, so flips clustered at
+   0.485 V, up to 67 mV early, and a run took about 8.5 CPU minutes. A transient ramp lagged by 35
+   to 54 mV at 0.05 to 0.1 V/ns. Fix: each cell's loop is broken at the falling node, and a nested
+   DC sweep (43 bitline levels by 16 loop-input points) finds the fold where the stored state
+   disappears. On 100 cells it agrees with a 129-level sweep within 2.3 mV on the mean.
+
+Coarse bitline grid in the write margin
+   17 levels (80 mV apart) biased the write margin by +6 mV on the mean and 21 mV at worst. Fix: 43
+   levels.
+
+Aging alter on a sum
+   ``alter @...[delvto] = d + 0.03`` set -0.02. Fix: compute the value with ``let`` first and alter
+   to that vector. The pmos sign was then checked on its own: +0.03 raises the threshold magnitude
+   by 30 mV for both types (``tests/test_aging_sign.py``).
+
 Column path
 -----------
 
@@ -54,13 +88,25 @@ Timestep too small in the macro benches
    ``rshunt=1e9``, three times at the same time point) and ``march`` at tt, speed 0, at 655 ns
    (Gear, KLU, ``rshunt=1e9``). The same decks run by hand, outside signoff, often finished, so
    those hand runs were not used as evidence. The cause was not isolated. A VDD decoupling capacitor and MOS instead of MIM decaps
-   did not move the fault's failure point. See the option choice below.
+   did not move the fault's failure point. The benches now run with Gear integration, KLU and no
+   ``rshunt``. With the final circuit, ``power`` at tt and the planted fault in ``access`` at tt each
+   finished under four option sets (Gear and KLU alone, with ``reltol=5e-4``, with ``itl4=50``, and
+   with ``vntol=1e-5 abstol=1e-11``), run through ``signoff sim``. The hazard is not shown to be
+   gone, so a run that stops this way must be read as a failed run, never as a pass.
+
+Planted write-mux fault not caught
+   The first planted fault wires the true bitline of column 1 to the complement data line. In the
+   whole sign-off run its access benches at ff, sf and fs counted 16 wrong bits, but those at tt
+   and ss stopped with 'timestep too small' at node vdd (41.5 and 46.0 ns), so the fault check saw
+   errors instead of a failing row. The fault stays in as a listed miss on ``signoff/pending``, and
+   a second fault, the read selects decoded from the wrong polarity of CSEL, was added beside it.
 
 ``rshunt`` hid the sleep current
    ``rshunt=1e9`` puts 1 nS from every node to ground, and so about 1 nA on every node near VDD. A
    16-cell column at ff, 85 °C, run by hand, drew 76.7 nA with it against 12.0 nA without it, and
    the first ``sleep`` run at ff gave 3.86 µA, of which the array alone drew 1.20 µA in a split-supply
-   copy of the bench. Fix: no ``rshunt`` in any bench.
+   copy of the bench. Fix: no ``rshunt`` in any bench. Without it the same ``sleep`` bench at ff gave
+   1.50 µA over 8 to 10 µs.
 
 Macro transient too slow for the run limit
    ``access`` bench at tt took 13.6 CPU minutes for 102 ns with ``reltol=1e-4`` and a 10 ps
@@ -83,6 +129,13 @@ A Q bit that never moved voided the run
 
 Sequencer
 ---------
+
+Capture enable too slow at ss after a collapsed wake
+   ``wake`` bench at ss: the first read after the wake from a collapsed VDDP returned the word of
+   the access before it (8 wrong bits, retained 0). EN rose about 1 ns before CLK, and the one
+   AND gate that drove all sixteen capture muxes was too slow for them, so the address and data
+   flops kept their old values while BUSY was set. Fix: a kit buf_4 drives the capture enable, and
+   BUSY takes the same buffered enable. The same run then gave 12.77 ns and retained 1.
 
 Kit Verilog models rejected by Icarus
    'ifnone with an edge-sensitive path'. Fix: the build writes a copy of the models without the

@@ -40,7 +40,62 @@ macro bench.
 
 ## Results
 
-RESULTS_TABLE
+All figures below come from one `signoff run signoff/fusarow.toml` of this tree, on the
+schematic (kit devices, estimated wire loads), at the corners of the specification: tt (1.2 V,
+27 °C), ss (1.08 V, -40 °C), ff (1.32 V, 85 °C), sf (1.08 V, -40 °C) and fs (1.08 V, 85 °C). No
+block is drawn yet, so no figure is from an extracted layout, although the access rows ask for the
+extracted array. Each figure is the worst over the corners that the row names.
+
+| Row | Limit | Figure | Where | Bench | Status |
+|---|---|---|---|---|---|
+| access_fast | at most 5 ns | 2.79 ns | ss | access | met, schematic |
+| access_slow | at most 10 ns | 3.20 ns | ss | access | met, schematic |
+| split_slow | at least 120 mV | 675 mV | sf | access | met, schematic |
+| function_corners | 0 errors | 0 | every corner | access | met, schematic |
+| function_typical | 0 errors | 0 | tt, both speeds | march | met, schematic |
+| rsnm_4sigma | at least 40 mV | 57.9 mV | ff, sample 2 | snm | met, schematic with mismatch |
+| wm_4sigma | at least 100 mV | 313.5 mV | ss, sample 1 | wm | met, schematic with mismatch |
+| wake | at most 20 ns | 12.78 ns | ss | wake | met, schematic |
+| retention | 1 | 1 | every corner | wake | met, schematic |
+| sleep_current | at most 2 uA | 1.50 uA | ff | sleep | met, schematic |
+| supply_current | at most 400 uA | 211 uA | tt | power | met, schematic |
+| model_agreement | at most 15 % | none | | model | not built, pending |
+| logic_bench, logic_reset | 0 | none | | seq_tb | not built, pending |
+| flow_violations, flow_setup, flow_hold | 0, 0 ns, 0 ns | none | | seq_flow | not built, pending |
+| wake_stretch (stretch) | at most 10 ns | 12.78 ns | ss | wake | missed at ss, fs and sf |
+| rsnm_6sigma (stretch) | at least 0 mV | 28.9 mV | ff, sample 2 | snm | met, schematic with mismatch |
+
+The access bench also prints figures that no row locks. At every corner both splits are printed,
+and the bench adds one error unless the slow split is at least 1.3 times the fast one.
+
+| Corner | t_fast_ns | t_slow_ns | split_fast_mv | split_slow_mv | wl_sae_ratio | overlap_pre_wl_ns | overlap_pre_sae_ns |
+|---|---|---|---|---|---|---|---|
+| tt | 1.64 | 1.94 | 436 | 931 | 1.97 | -0.61 | -0.14 |
+| ss | 2.79 | 3.20 | 356 | 827 | 2.07 | -0.93 | -0.21 |
+| ff | 1.15 | 1.37 | 466 | 896 | 1.90 | -0.45 | -0.11 |
+| sf | 2.15 | 2.48 | 328 | 675 | 2.13 | -0.75 | -0.18 |
+| fs | 2.17 | 2.50 | 465 | 923 | 1.89 | -0.80 | -0.20 |
+
+A negative overlap means that precharge turned on after the word line or SAE had fallen. The
+wake bench reports the worse of a wake after 1 us of sleep and a wake from a VDDP that a bench
+switch discharged during the second sleep (ss: 11.92 and 12.78 ns). In sleep at ff, VDDP settles
+at 0.178 V and drifts by -0.03 mV/us over the last 2 us of the 20 us run.
+
+The bitcell uses a 0.15/0.18 um pass gate, a 0.30/0.13 um pull-down and a 0.15/0.45 um pull-up.
+Its margin benches hold 500 cells for each storage state, aged by 30 mV on the devices that the
+stored data holds on, with the kit's mismatch on every device.
+
+| Corner | rsnm_m4s_mv (samples 1, 2) | rsnm_m6s_mv | wm_m4s_mv |
+|---|---|---|---|
+| tt | 120.9, 115.1 | 95.2, 86.6 | 410.2, 411.0 |
+| ss | 168.4, 164.0 | 142.3, 135.8 | 313.5, 314.2 |
+| ff | 64.7, 57.9 | 39.0, 28.9 | 497.1, 498.2 |
+| sf | 161.4, 156.3 | 135.1, 127.6 | 322.7, 323.7 |
+| fs | 76.5, 70.0 | 51.1, 41.5 | 490.2, 490.9 |
+
+What is not built yet is listed with its reason in `signoff/pending`, which `signoff run` prints:
+the real-number model, the logic bench and the flow of the sequencer, and the array's layout with
+its faults and rule measurements.
 
 ## Using the macro
 
@@ -88,7 +143,39 @@ that everything that failed is on `signoff/pending`.
 
 `.ci/run` installs pytest and calls `make all` and `make test`.
 
-BENCH_TABLE
+## Benches
+
+Every macro bench drives the pins through kit buffers from sources with 100 ps edges, feeds each
+supply pin through 1 ohm, and loads each Q pin with a kit buffer input and 20 fF. The macro
+benches are typed out by `scripts/gen_benches.py`. The wake bench delays copies of READY in XSPICE
+buffers, so that its first CLK edge comes 1 ns after READY, the least that the timing rules
+allow, and its collapsed case uses a bench switch of 100 ohm on VDDP during the second sleep.
+
+| Bench | Figures | Corners | CPU time of one run |
+|---|---|---|---|
+| access | t_fast_ns, t_slow_ns, split_slow_mv, errors and unlocked timing figures | all five | 140 to 210 s |
+| march | errors, over 32 writes, 32 reads and 4 writes and reads of the inverse | tt, once per speed | about 1360 s |
+| snm | rsnm_m4s_mv, rsnm_m6s_mv, distributions | all five, two samples | 23 to 30 s |
+| wm | wm_m4s_mv, distributions | all five, two samples | 95 to 143 s |
+| wake | t_wake_ns, retained | all five | 470 to 510 s |
+| sleep | i_sleep_ua, settled VDDP and its drift | ff | about 930 s |
+| power | i_supply_ua | tt | about 200 s |
+| column | errors, split, SAE to Q (design bench of the column path, no row) | run by hand | about 18 s |
+
+The CPU times are the user time of `signoff sim` runs of the same decks, taken with
+`/usr/bin/time` while the design was built, not by the sign-off run. A whole `signoff run` took
+about 35 minutes of wall time (9330 CPU seconds) on eight cores, with the march as the longest
+run, before the second planted fault was added.
+
+## Planted faults
+
+Each fault is a patch under `tests/faults/` that `signoff run` applies to a copy of the project,
+and each must turn the row function_corners from met to missed.
+
+| Fault | Slip | Status |
+|---|---|---|
+| colio_read_select_slip | the read selects of the column pairs are decoded from the wrong polarity of CSEL | caught: `signoff sim` of the patched copy counted 44 wrong bits at every corner |
+| colio_write_mux_slip | the true bitline of column 1 is wired to the complement data line | a listed miss: at tt and ss the patched access bench stops with 'timestep too small', so the check sees an error, not a miss; ff, sf and fs counted 16 wrong bits |
 
 ## Files
 
