@@ -108,9 +108,11 @@ the test or run that covers it. A case marked open is on ``signoff/pending``.
    * - C4
      - READY rises asynchronously and gates the CLK capture with no timing rule.
      - medium
-     - Pin rule: EN stays low from SLEEP's rise and during reset until READY has been high for
-       1 ns before CLK.
-     - ``wake`` bench follows the rule. Its check in the logic bench is open.
+     - Pin rules: EN stays low from SLEEP's rise and during reset until READY is high, and the
+       first CLK edge comes at least 1 ns after READY. A kit buffer drives the capture enables,
+       since at ss the capture flops missed an address whose EN rose 1 ns before CLK.
+     - ``wake`` bench raises EN 0.2 ns and CLK 1 ns after READY at every corner. Its check in the
+       logic bench is open.
    * - C5
      - The PMOS read mux stopped passing the low side near its threshold, so the slow split was
        hardly larger than the fast one, and only the slow one was reported.

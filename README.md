@@ -121,7 +121,8 @@ READY VDD VDDA VSS` in `ip/fusarow.sp`. Tie VDDA to VDD.
 | CLK period | at least 10 ns (100 MHz) |
 | SLEEP rising to the next CLK edge that it must block | at least 1 ns |
 | READY rising to the first CLK edge | at least 1 ns |
-| EN | low from SLEEP rising, and while RST_N is low, until READY has been high for 1 ns |
+| EN after SLEEP rises, and while RST_N is low | low until READY is high |
+| EN, WE, A, D and SPEED to CLK rising (setup) | at least 0.8 ns, the least that a bench has used (wake, every corner); no setup sweep has been run |
 
 An access that was accepted before SLEEP rose completes, and Q takes its data, before the clamps,
 isolation and header act. While you hold SLEEP high the periphery supply VDDP decays and the
