@@ -4,7 +4,8 @@ Design review
 The plan was reviewed before design work by readers who had no part in it. They worked concrete
 cases through it and reported only faults that they could show. A second reading of the plan
 added cases C1 to C5. The table keeps each finding, its failing case, its severity, the fix and
-the test or run that covers it. A case marked open is on ``signoff/pending``.
+the test or run that covers it. Rows named here that are not in the specification are the
+project's own rows in ``signoff/fusarow.toml``. A case marked open is on ``signoff/pending``.
 
 .. list-table::
    :header-rows: 1
@@ -21,15 +22,15 @@ the test or run that covers it. A case marked open is on ``signoff/pending``.
      - high
      - Two identical replica sections. Section two starts through the same number of gates as
        the SAE path, so the fixed delay doubles too.
-     - ``access`` bench prints ``wl_sae_fast_ns``, ``wl_sae_slow_ns``, ``wl_sae_ratio`` and
-       both splits at every corner.
+     - Row ``wl_sae_ratio`` (1.8 to 2.2) of ``signoff/fusarow.toml``, from the ``access``
+       bench at every corner, which also prints both delays and both splits.
    * - R2
      - PRE_N fell before the far word line and SAE, so precharge fought open cells and firing
        latches.
      - medium
      - PRE_N falls only when RWLOFF shows RWL low. SAE is the detector AND RD AND RWL.
-     - ``access`` bench prints ``overlap_pre_wl_ns`` and ``overlap_pre_sae_ns`` (both must be
-       negative) and ``pre_before_wl_ns`` at every corner.
+     - Rows ``precharge_after_wl`` and ``precharge_after_sae`` (both at least 0 ns), from the
+       ``access`` bench at every corner, which also prints ``pre_before_wl_ns``.
    * - R3
      - The read mux followed CSEL alone and the output latch was not qualified by SAE, so Q
        followed a write.
@@ -92,19 +93,23 @@ the test or run that covers it. A case marked open is on ``signoff/pending``.
        latch had set, so Q kept the old word.
      - high
      - Sleep entry waits for BUSY clear, RWLOFF high, PRE_N low and DONE low.
-     - ``wake`` bench raises the first SLEEP 0.1 ns after a read's CLK edge and checks that read
-       and every later one. Icarus smoke bench.
+     - Row ``sleep_during_read``: the ``wake`` bench raises the first SLEEP 0.1 ns after a
+       read's CLK edge and counts the wrong Q bits of that read, at every corner. Icarus smoke
+       bench.
    * - C2
      - ISO also masked DONE, which the replica-only wake cycle must see.
      - high
      - DONE and RWLOFF have their own isolation control, released when PWR_OK is high. ISO stays
        high for the output latches until the wake cycle has ended.
-     - ``wake`` bench (READY rises only through that cycle). Icarus smoke bench.
+     - Row ``wake_cycle``: the ``wake`` bench checks that DONE rose between SLEEP falling and
+       READY rising, after both sleeps, at every corner. Icarus smoke bench.
    * - C3
      - READY rose after wake-up while the replica bitline was still discharged.
      - high
      - READY rises only once RWLOFF is high, PRE_N is low and DONE is low again.
-     - ``wake`` bench clocks its first read 1 ns after READY, the least allowed time.
+     - Rows ``ready_order`` (DONE low, RWLOFF high and PRE_N low as READY rises) and
+       ``first_read`` (the reads clocked 1 ns after READY, the least allowed time), from the
+       ``wake`` bench at every corner.
    * - C4
      - READY rises asynchronously and gates the CLK capture with no timing rule.
      - medium
@@ -119,5 +124,5 @@ the test or run that covers it. A case marked open is on ``signoff/pending``.
      - medium
      - Transmission-gate read mux, a one-stage sense-enable gate and six replica cells per
        section shorten the fast delay. Both splits are printed.
-     - ``access`` bench counts an access error unless the slow split is at least 1.3 times the
-       fast split.
+     - Row ``split_gain`` (at least 1.3), from the ``access`` bench at every corner, which also
+       counts an access error below 1.3.

@@ -82,17 +82,27 @@ Simulation
 ----------
 
 Timestep too small in the macro benches
-   Several runs under ``signoff sim`` stopped with 'timestep too small' at node vdd, each about
-   0.5 ns after the inputs changed: ``power`` at tt at 15.6 ns (Gear, KLU) and at 115.6 ns
-   (trapezoidal, KLU), the planted write-mux fault in ``access`` at tt at 55.5 ns (Gear, KLU,
-   ``rshunt=1e9``, three times at the same time point) and ``march`` at tt, speed 0, at 655 ns
-   (Gear, KLU, ``rshunt=1e9``). The same decks run by hand, outside signoff, often finished, so
-   those hand runs were not used as evidence. The cause was not isolated. A VDD decoupling capacitor and MOS instead of MIM decaps
-   did not move the fault's failure point. The benches now run with Gear integration, KLU and no
-   ``rshunt``. With the final circuit, ``power`` at tt and the planted fault in ``access`` at tt each
-   finished under four option sets (Gear and KLU alone, with ``reltol=5e-4``, with ``itl4=50``, and
-   with ``vntol=1e-5 abstol=1e-11``), run through ``signoff sim``. The hazard is not shown to be
-   gone, so a run that stops this way must be read as a failed run, never as a pass.
+   Several runs stopped with 'timestep too small' at node vdd, each a fraction of a nanosecond
+   after an input changed: ``power`` at tt (15.6 ns with Gear, 115.6 ns with trapezoidal
+   integration), ``march`` at tt, speed 0 (655 ns), and the planted write-mux fault in ``access``
+   at tt (41.50 ns) and ss (46.0 ns). The run of the fault at tt repeats to the picosecond, both
+   through ``signoff sim`` and as its deck run directly by ngspice with the kit's OSDI models and
+   one thread.
+
+   That deck was used to narrow the cause. With ``itl4=100`` it stops at the same time point, so
+   Newton's method does not converge there at any step size, and replacing the 55 mΩ series
+   resistance of every MIM decap by 0.5 Ω did not move the point either. The state at the last
+   good point is an ordinary read: the word line is high, SAE is rising and DONE is rising. KLU and
+   Sparse stop alike. The deck ran past that point with any of trapezoidal integration,
+   ``maxord=1``, ``gmin=1e-10``, ``reltol=5e-4``, ``vntol=1e-5 abstol=1e-11``, ``trtol=3
+   chgtol=1e-16`` or ``cshunt=1e-17``. None of these is a fix. With ``cshunt=1e-17`` the fault's
+   access benches at tt and ss finished and counted errors, but the clean macro's ``access`` bench
+   at tt then stopped at 70.36 ns, and ``gmin=1e-10`` would add about 0.1 nA to every junction in
+   the sleep bench. The device that fails to converge has not been found.
+
+   The benches therefore keep Gear integration and KLU, with which every bench of the clean macro
+   finished at every corner in the whole sign-off run. A run that stops this way is a failed run,
+   never a pass.
 
 Planted write-mux fault not caught
    The first planted fault wires the true bitline of column 1 to the complement data line. In the

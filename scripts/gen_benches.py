@@ -112,6 +112,50 @@ class Bench:
             self.control.append(f"let {name}_last = max({name}_last, {name}_q{i})")
         self.control.append(f"let {name}_ns = ({name}_last - {name}_clk) * 1e9")
 
+    def sequence_edges(self, name, edge):
+        """Rise and fall of the far word line, SAE and PRE_N after a clock edge (ns)."""
+        self.control += [
+            "let wl_half = v(xdut.wl15) - half",
+            "let sae_half = v(xdut.sae) - half",
+            "let pre_half = v(xdut.pre_n) - half",
+            f"meas tran {name}_wl_rise when wl_half=0 rise=1 td={edge:.3f}n",
+            f"meas tran {name}_sae_rise when sae_half=0 rise=1 td={edge:.3f}n",
+            f"meas tran {name}_wl_fall when wl_half=0 fall=1 td={edge:.3f}n",
+            f"meas tran {name}_sae_fall when sae_half=0 fall=1 td={edge:.3f}n",
+            f"meas tran {name}_pre_rise when pre_half=0 rise=1 td={edge:.3f}n",
+            f"meas tran {name}_pre_fall when pre_half=0 fall=1 td={edge:.3f}n",
+            f"let {name}_wl_sae_ns = ({name}_sae_rise - {name}_wl_rise) * 1e9",
+        ]
+
+    def precharge_gaps(self, names):
+        """Least time from the word line's and SAE's fall to precharge on, and from precharge off to the word line."""
+        def least(expression):
+            terms = [expression.format(n=name) for name in names]
+            return terms[0] if len(terms) == 1 else f"min({', '.join(terms)})"
+        self.control += [
+            f"let pre_after_wl_ns = {least('{n}_pre_fall - {n}_wl_fall')} * 1e9",
+            f"let pre_after_sae_ns = {least('{n}_pre_fall - {n}_sae_fall')} * 1e9",
+            f"let pre_before_wl_ns = {least('{n}_wl_rise - {n}_pre_rise')} * 1e9",
+        ]
+
+    def ready_check(self, name, start, last, cycle=True):
+        """At READY's first rise after start (ns), DONE must be low, RWLOFF high and PRE_N low.
+
+        With cycle, DONE must also have been high between start and that rise. Both results
+        multiply into ready_order and wake_cycle, which the caller sets to 1 first.
+        """
+        self.control += [f"let ready_{name}_moved = (time gt {start * 1e-9:.6e}) * (v(ready) gt half)",
+                         f"let ready_{name}_first = minimum(time + (1 - ready_{name}_moved))",
+                         f"let ready_{name} = min(ready_{name}_first, {last * 1e-9:.6e})"]
+        for signal, node in (("done", "done"), ("rwloff", "rwloff"), ("pre", "pre_n")):
+            self.control.append(f"meas tran {signal}_{name} find v(xdut.{node}) at=$&ready_{name}")
+        self.control.append(f"let ready_order = ready_order * (ready_{name}_first lt {last * 1e-9:.6e})"
+                            f" * (done_{name} lt half) * (rwloff_{name} gt half) * (pre_{name} lt half)")
+        if cycle:
+            self.control += [f"let window_{name} = (time gt {start * 1e-9:.6e}) * (time lt ready_{name})",
+                             f"let wake_cycle = wake_cycle * (vecmax(window_{name} * (v(xdut.done) gt half)) gt 0)"]
+        self.saves |= {"v(xdut.done)", "v(xdut.rwloff)", "v(xdut.pre_n)"}
+
     # deck text
     def sources(self):
         lines = ["* supplies through 1 ohm, bench buffers on their own rail",
@@ -210,18 +254,7 @@ def access():
     control = []
     for name, cycle in (("fast", 3), ("slow", 7)):
         edge = bench.edge(cycle)
-        control += [
-            f"let wl_half = v(xdut.wl15) - half",
-            f"let sae_half = v(xdut.sae) - half",
-            f"let pre_half = v(xdut.pre_n) - half",
-            f"meas tran {name}_wl_rise when wl_half=0 rise=1 td={edge:.3f}n",
-            f"meas tran {name}_sae_rise when sae_half=0 rise=1 td={edge:.3f}n",
-            f"meas tran {name}_wl_fall when wl_half=0 fall=1 td={edge:.3f}n",
-            f"meas tran {name}_sae_fall when sae_half=0 fall=1 td={edge:.3f}n",
-            f"meas tran {name}_pre_rise when pre_half=0 rise=1 td={edge:.3f}n",
-            f"meas tran {name}_pre_fall when pre_half=0 fall=1 td={edge:.3f}n",
-            f"let {name}_wl_sae_ns = ({name}_sae_rise - {name}_wl_rise) * 1e9",
-        ]
+        bench.sequence_edges(name, edge)
         split = f"{name}_split_mv"
         control.append(f"let {split} = 1e4")
         for i in range(BITS):
@@ -233,9 +266,6 @@ def access():
                         "end"]
     control += [
         "let wl_sae_ratio = slow_wl_sae_ns / fast_wl_sae_ns",
-        "let overlap_pre_wl_ns = max(fast_wl_fall - fast_pre_fall, slow_wl_fall - slow_pre_fall) * 1e9",
-        "let overlap_pre_sae_ns = max(fast_sae_fall - fast_pre_fall, slow_sae_fall - slow_pre_fall) * 1e9",
-        "let pre_before_wl_ns = min(fast_wl_rise - fast_pre_rise, slow_wl_rise - slow_pre_rise) * 1e9",
         "* the slow speed must give a clearly larger split, else it counts as an access error",
         "let split_gain = slow_split_mv / fast_split_mv",
         "if split_gain lt 1.3",
@@ -248,11 +278,13 @@ def access():
         'echo "wl_sae_fast_ns = $&fast_wl_sae_ns"',
         'echo "wl_sae_slow_ns = $&slow_wl_sae_ns"',
         'echo "wl_sae_ratio = $&wl_sae_ratio"',
-        'echo "overlap_pre_wl_ns = $&overlap_pre_wl_ns"',
-        'echo "overlap_pre_sae_ns = $&overlap_pre_sae_ns"',
+        'echo "split_gain = $&split_gain"',
+        'echo "pre_after_wl_ns = $&pre_after_wl_ns"',
+        'echo "pre_after_sae_ns = $&pre_after_sae_ns"',
         'echo "pre_before_wl_ns = $&pre_before_wl_ns"',
         'echo "errors = $&errors"',
     ]
+    bench.precharge_gaps(["fast", "slow"])
     bench.control += control
     return bench.text(bench.edge(8) + 2)
 
@@ -390,11 +422,13 @@ def wake():
             edge = 2 * which + index + 1
             expect = checkerboard(word)
             control += [f"meas tran edge{edge} when v(clk)=half rise={edge}",
-                        f"let strobe = edge{edge} + 8e-9"]
+                        f"let strobe = edge{edge} + 8e-9",
+                        f"let errors_{edge} = 0"]
             for i in range(BITS):
                 relation = "lt" if (expect >> i) & 1 else "gt"
                 control += [f"meas tran w{edge}_q{i} find v(q{i}) at=$&strobe",
-                            f"let errors = errors + (w{edge}_q{i} {relation} half)"]
+                            f"let errors_{edge} = errors_{edge} + (w{edge}_q{i} {relation} half)"]
+            control.append(f"let errors = errors + errors_{edge}")
         if which:
             control += ["let sleep_half = v(sleep) - half",
                         f"meas tran wake_{name}_start when sleep_half=0 fall=1 td={sleep_end - 5:.3f}n"]
@@ -406,6 +440,13 @@ def wake():
             for i in range(1, BITS):
                 control.append(f"let wake_{name}_last = max(wake_{name}_last, wake_{name}_q{i})")
             control.append(f"let wake_{name}_ns = (wake_{name}_last - wake_{name}_start) * 1e9")
+
+    # at each READY rise, DONE low, RWLOFF high and PRE_N low, after a replica cycle's DONE
+    control += ["let ready_order = 1", "let wake_cycle = 1"]
+    bench.control += control
+    control = []
+    for name, start in (("start", RESET_END), ("one", wake_one), ("two", wake_two)):
+        bench.ready_check(name, start, stop - 1, cycle=name != "start")
 
     # retention: every storage node just before each wake
     retention = ["let lost = 0"]
@@ -421,11 +462,17 @@ def wake():
     bench.control += control + retention + [
         "let t_wake_ns = max(wake_one_ns, wake_two_ns)",
         "let retained = (lost eq 0) * (errors eq 0)",
+        "let sleep_read_errors = errors_2",
+        "let first_read_errors = errors_1 + errors_3 + errors_5",
         'echo "t_wake_ns = $&t_wake_ns"',
         'echo "t_wake_sleep_ns = $&wake_one_ns"',
         'echo "t_wake_collapsed_ns = $&wake_two_ns"',
         'echo "retained = $&retained"',
         'echo "lost_bits = $&lost"',
+        'echo "sleep_read_errors = $&sleep_read_errors"',
+        'echo "first_read_errors = $&first_read_errors"',
+        'echo "ready_order = $&ready_order"',
+        'echo "wake_cycle = $&wake_cycle"',
         'echo "errors = $&errors"',
     ]
     text = bench.text(stop, extra_netlist=bench.extra)

@@ -133,3 +133,114 @@ def test_checkerboard_alternates_neighbours():
         assert (data & 1) == (row + column) % 2
     assert gen_benches.checkerboard(0) != gen_benches.checkerboard(1)
     assert gen_benches.checkerboard(0) != gen_benches.checkerboard(2)
+
+
+def gap_control():
+    bench = gen_benches.Bench("test")
+    bench.sequence_edges("fast", 5)
+    bench.sequence_edges("slow", 25)
+    bench.precharge_gaps(["fast", "slow"])
+    return bench.control + ['echo "pre_after_wl_ns = $&pre_after_wl_ns"', 'echo "pre_after_sae_ns = $&pre_after_sae_ns"',
+                            'echo "pre_before_wl_ns = $&pre_before_wl_ns"', 'echo "wl_sae_fast = $&fast_wl_sae_ns"']
+
+
+def pulses(*windows):
+    """Pulses high over the given (rise, fall) windows, 50 ps edges."""
+    points = [(0, 0)]
+    for rise, fall in windows:
+        points += [(rise, 0), (rise + 0.05, SUPPLY), (fall, SUPPLY), (fall + 0.05, 0)]
+    return pwl(points)
+
+
+def sequence_sources(wl_fall, sae_fall, pre_fall):
+    """Two accesses: PRE_N high from 6 and 26 ns, WL from 6.5 and 26.5 ns, SAE from 6.8 and 27.1 ns."""
+    return {"xdut.pre_n": pulses((6, pre_fall[0]), (26, pre_fall[1])),
+            "xdut.wl15": pulses((6.5, wl_fall[0]), (26.5, wl_fall[1])),
+            "xdut.sae": pulses((6.8, sae_fall[0]), (27.1, sae_fall[1]))}
+
+
+def test_precharge_gaps_take_the_worse_access(tmp_path):
+    sources = sequence_sources(wl_fall=(8.0, 28.0), sae_fall=(8.2, 28.4), pre_fall=(8.6, 28.5))
+    figures, log = run_deck(tmp_path, sources, gap_control())
+    # fast: 0.6 and 0.4 ns; slow: 0.5 and 0.1 ns
+    assert figures["pre_after_wl_ns"] == pytest.approx(0.5, abs=0.01), log
+    assert figures["pre_after_sae_ns"] == pytest.approx(0.1, abs=0.01), log
+    assert figures["pre_before_wl_ns"] == pytest.approx(0.5, abs=0.01), log
+    assert figures["wl_sae_fast"] == pytest.approx(0.3, abs=0.01), log
+
+
+def test_precharge_gaps_with_the_worse_access_first(tmp_path):
+    sources = sequence_sources(wl_fall=(8.0, 28.0), sae_fall=(8.5, 28.2), pre_fall=(8.7, 28.9))
+    figures, log = run_deck(tmp_path, sources, gap_control())
+    assert figures["pre_after_wl_ns"] == pytest.approx(0.7, abs=0.01), log
+    assert figures["pre_after_sae_ns"] == pytest.approx(0.2, abs=0.01), log
+
+
+def test_precharge_before_the_word_line_falls_is_negative(tmp_path):
+    sources = sequence_sources(wl_fall=(8.0, 28.0), sae_fall=(8.2, 28.4), pre_fall=(7.7, 28.5))
+    figures, log = run_deck(tmp_path, sources, gap_control())
+    assert figures["pre_after_wl_ns"] == pytest.approx(-0.3, abs=0.01), log
+    assert figures["pre_after_sae_ns"] == pytest.approx(-0.5, abs=0.01), log
+
+
+def ready_control():
+    bench = gen_benches.Bench("test")
+    bench.control += ["let ready_order = 1", "let wake_cycle = 1"]
+    bench.ready_check("one", 2, 39)
+    return bench.control + ['echo "ready_order = $&ready_order"', 'echo "wake_cycle = $&wake_cycle"']
+
+
+def wake_sources(done, ready_at, rwloff_low=(), pre_high=()):
+    sources = {"xdut.done": pulses(*done), "xdut.rwloff": pwl([(0, SUPPLY)]), "xdut.pre_n": pulses(*pre_high),
+               "ready": pwl([(0, 0)] if ready_at is None else [(0, 0), (ready_at, 0), (ready_at + 0.05, SUPPLY)])}
+    if rwloff_low:
+        (fall, rise), = rwloff_low
+        sources["xdut.rwloff"] = pwl([(0, SUPPLY), (fall, SUPPLY), (fall + 0.05, 0), (rise, 0), (rise + 0.05, SUPPLY)])
+    return sources
+
+
+def test_ready_after_a_replica_cycle_passes(tmp_path):
+    sources = wake_sources(done=[(10, 11)], ready_at=12, rwloff_low=[(9, 10.5)], pre_high=[(8.5, 10.8)])
+    figures, log = run_deck(tmp_path, sources, ready_control())
+    assert figures["ready_order"] == 1, log
+    assert figures["wake_cycle"] == 1, log
+
+
+def test_ready_while_done_is_high_fails_the_order(tmp_path):
+    sources = wake_sources(done=[(10, 13)], ready_at=12)
+    figures, log = run_deck(tmp_path, sources, ready_control())
+    assert figures["ready_order"] == 0, log
+    assert figures["wake_cycle"] == 1, log
+
+
+def test_ready_while_precharge_is_off_fails_the_order(tmp_path):
+    sources = wake_sources(done=[(10, 11)], ready_at=12, pre_high=[(8.5, 12.5)])
+    figures, log = run_deck(tmp_path, sources, ready_control())
+    assert figures["ready_order"] == 0, log
+
+
+def test_ready_while_rwl_is_on_fails_the_order(tmp_path):
+    sources = wake_sources(done=[(10, 11)], ready_at=12, rwloff_low=[(9, 12.5)])
+    figures, log = run_deck(tmp_path, sources, ready_control())
+    assert figures["ready_order"] == 0, log
+
+
+def test_done_only_after_ready_fails_the_cycle(tmp_path):
+    sources = wake_sources(done=[(14, 15)], ready_at=12)
+    figures, log = run_deck(tmp_path, sources, ready_control())
+    assert figures["wake_cycle"] == 0, log
+    assert figures["ready_order"] == 1, log
+
+
+def test_ready_that_never_rises_fails_the_order(tmp_path):
+    sources = wake_sources(done=[(10, 11)], ready_at=None)
+    figures, log = run_deck(tmp_path, sources, ready_control())
+    assert figures["ready_order"] == 0, log
+
+
+def test_a_missing_done_node_gives_an_error(tmp_path):
+    sources = wake_sources(done=[(10, 11)], ready_at=12)
+    del sources["xdut.done"]
+    figures, log = run_deck(tmp_path, sources, ready_control())
+    # the figures keep their starting value of 1, so the error line is what voids the run
+    assert re.search(r"(?i)error.*xdut\.done", log), log
