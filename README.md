@@ -40,11 +40,11 @@ macro bench.
 
 ## Results
 
-All figures below come from one `signoff run signoff/fusarow.toml` of this tree, on the
-schematic (kit devices, estimated wire loads), at the corners of the specification: tt (1.2 V,
-27 °C), ss (1.08 V, -40 °C), ff (1.32 V, 85 °C), sf (1.08 V, -40 °C) and fs (1.08 V, 85 °C). No
-block is drawn yet, so no figure is from an extracted layout, although the access rows ask for the
-extracted array. Each figure is the worst over the corners that the row names.
+All figures below come from one `signoff run signoff/fusarow.toml`, the one that `.ci/run`
+made on a clean clone of this tree, on the schematic (kit devices, estimated wire loads), at the
+corners of the specification: tt (1.2 V, 27 °C), ss (1.08 V, -40 °C), ff (1.32 V, 85 °C), sf
+(1.08 V, -40 °C) and fs (1.08 V, 85 °C). No block is drawn yet, so no figure is from an extracted
+layout, although the access rows ask for the extracted array. Each figure is the worst over the corners that the row names.
 
 | Row | Limit | Figure | Where | Bench | Status |
 |---|---|---|---|---|---|
@@ -65,18 +65,33 @@ extracted array. Each figure is the worst over the corners that the row names.
 | wake_stretch (stretch) | at most 10 ns | 12.78 ns | ss | wake | missed at ss, fs and sf |
 | rsnm_6sigma (stretch) | at least 0 mV | 28.9 mV | ff, sample 2 | snm | met, schematic with mismatch |
 
+The configuration also holds rows of its own, for the findings of the design review
+(`doc/design_review.rst`). They come from the same run, on the schematic.
+
+| Row | Limit | Figure | Where | Bench | Status |
+|---|---|---|---|---|---|
+| wl_sae_ratio | 1.8 to 2.2 | 1.89 to 2.13 | fs, sf | access | met, schematic |
+| precharge_after_wl | at least 0 ns | 0.45 ns | ff | access | met, schematic |
+| precharge_after_sae | at least 0 ns | 0.11 ns | ff | access | met, schematic |
+| split_gain | at least 1.3 | 1.92 | ff | access | met, schematic |
+| sleep_during_read | 0 errors | 0 | every corner | wake | met, schematic |
+| wake_cycle | 1 | 1 | every corner | wake | met, schematic |
+| ready_order | 1 | 1 | every corner | wake | met, schematic |
+| first_read | 0 errors | 0 | every corner | wake | met, schematic |
+
 The access bench also prints figures that no row locks. At every corner both splits are printed,
 and the bench adds one error unless the slow split is at least 1.3 times the fast one.
 
-| Corner | t_fast_ns | t_slow_ns | split_fast_mv | split_slow_mv | wl_sae_ratio | overlap_pre_wl_ns | overlap_pre_sae_ns |
+| Corner | t_fast_ns | t_slow_ns | split_fast_mv | split_slow_mv | wl_sae_ratio | pre_after_wl_ns | pre_after_sae_ns |
 |---|---|---|---|---|---|---|---|
-| tt | 1.64 | 1.94 | 436 | 931 | 1.97 | -0.61 | -0.14 |
-| ss | 2.79 | 3.20 | 356 | 827 | 2.07 | -0.93 | -0.21 |
-| ff | 1.15 | 1.37 | 466 | 896 | 1.90 | -0.45 | -0.11 |
-| sf | 2.15 | 2.48 | 328 | 675 | 2.13 | -0.75 | -0.18 |
-| fs | 2.17 | 2.50 | 465 | 923 | 1.89 | -0.80 | -0.20 |
+| tt | 1.64 | 1.94 | 436 | 931 | 1.97 | 0.61 | 0.14 |
+| ss | 2.79 | 3.20 | 356 | 827 | 2.07 | 0.93 | 0.21 |
+| ff | 1.15 | 1.37 | 466 | 896 | 1.90 | 0.45 | 0.11 |
+| sf | 2.15 | 2.48 | 328 | 675 | 2.13 | 0.75 | 0.18 |
+| fs | 2.17 | 2.50 | 465 | 923 | 1.89 | 0.80 | 0.20 |
 
-A negative overlap means that precharge turned on after the word line or SAE had fallen. The
+The last two columns give the time from the fall of the far word line and of SAE to precharge
+turning on, the worse of the two speeds. The
 wake bench reports the worse of a wake after 1 us of sleep and a wake from a VDDP that a bench
 switch discharged during the second sleep (ss: 11.92 and 12.78 ns). In sleep at ff, VDDP settles
 at 0.178 V and drifts by -0.03 mV/us over the last 2 us of the 20 us run.
@@ -154,19 +169,19 @@ allow, and its collapsed case uses a bench switch of 100 ohm on VDDP during the 
 
 | Bench | Figures | Corners | CPU time of one run |
 |---|---|---|---|
-| access | t_fast_ns, t_slow_ns, split_slow_mv, errors and unlocked timing figures | all five | 140 to 210 s |
+| access | t_fast_ns, t_slow_ns, split_slow_mv, errors, split_gain, wl_sae_ratio and the precharge gaps | all five | 140 to 210 s |
 | march | errors, over 32 writes, 32 reads and 4 writes and reads of the inverse | tt, once per speed | about 1360 s |
 | snm | rsnm_m4s_mv, rsnm_m6s_mv, distributions | all five, two samples | 23 to 30 s |
 | wm | wm_m4s_mv, distributions | all five, two samples | 95 to 143 s |
-| wake | t_wake_ns, retained | all five | 470 to 510 s |
+| wake | t_wake_ns, retained, sleep_read_errors, first_read_errors, ready_order, wake_cycle | all five | 470 to 510 s |
 | sleep | i_sleep_ua, settled VDDP and its drift | ff | about 930 s |
 | power | i_supply_ua | tt | about 200 s |
 | column | errors, split, SAE to Q (design bench of the column path, no row) | run by hand | about 18 s |
 
 The CPU times are the user time of `signoff sim` runs of the same decks, taken with
-`/usr/bin/time` while the design was built, not by the sign-off run. A whole `signoff run` took
-about 35 minutes of wall time (9330 CPU seconds) on eight cores, with the march as the longest
-run, before the second planted fault was added.
+`/usr/bin/time` while the design was built, not by the sign-off run. In the `.ci/run` of this
+tree on eight cores, the spec check took 2380 s and the fault check 456 s of wall time, and the
+whole of `.ci/run` 47 minutes (212 CPU minutes), with the march as the longest run.
 
 ## Planted faults
 
@@ -175,7 +190,7 @@ and each must turn the row function_corners from met to missed.
 
 | Fault | Slip | Status |
 |---|---|---|
-| colio_read_select_slip | the read selects of the column pairs are decoded from the wrong polarity of CSEL | caught: `signoff sim` of the patched copy counted 44 wrong bits at every corner |
+| colio_read_select_slip | the read selects of the column pairs are decoded from the wrong polarity of CSEL | caught by the fault check of the whole sign-off run |
 | colio_write_mux_slip | the true bitline of column 1 is wired to the complement data line | a listed miss: at tt and ss the patched access bench stops with 'timestep too small', so the check sees an error, not a miss; ff, sf and fs counted 16 wrong bits |
 
 ## Files
