@@ -127,15 +127,12 @@ class Bench:
             f"let {name}_wl_sae_ns = ({name}_sae_rise - {name}_wl_rise) * 1e9",
         ]
 
-    def precharge_gaps(self, names):
-        """Least time from the word line's and SAE's fall to precharge on, and from precharge off to the word line."""
-        def least(expression):
-            terms = [expression.format(n=name) for name in names]
-            return terms[0] if len(terms) == 1 else f"min({', '.join(terms)})"
+    def precharge_gaps(self, one, two):
+        """Least time over two accesses from the word line's and SAE's fall to precharge on, and from precharge off to the word line."""
         self.control += [
-            f"let pre_after_wl_ns = {least('{n}_pre_fall - {n}_wl_fall')} * 1e9",
-            f"let pre_after_sae_ns = {least('{n}_pre_fall - {n}_sae_fall')} * 1e9",
-            f"let pre_before_wl_ns = {least('{n}_wl_rise - {n}_pre_rise')} * 1e9",
+            f"let pre_after_wl_ns = min({one}_pre_fall - {one}_wl_fall, {two}_pre_fall - {two}_wl_fall) * 1e9",
+            f"let pre_after_sae_ns = min({one}_pre_fall - {one}_sae_fall, {two}_pre_fall - {two}_sae_fall) * 1e9",
+            f"let pre_before_wl_ns = min({one}_wl_rise - {one}_pre_rise, {two}_wl_rise - {two}_pre_rise) * 1e9",
         ]
 
     def ready_check(self, name, start, last, cycle=True):
@@ -284,7 +281,7 @@ def access():
         'echo "pre_before_wl_ns = $&pre_before_wl_ns"',
         'echo "errors = $&errors"',
     ]
-    bench.precharge_gaps(["fast", "slow"])
+    bench.precharge_gaps("fast", "slow")
     bench.control += control
     return bench.text(bench.edge(8) + 2)
 
@@ -459,6 +456,7 @@ def wake():
                 retention += [f"meas tran k_{name}_{word}_{bit} find v({cell}.qb) at={moment:.3f}n",
                               f"let lost = lost + (k_{name}_{word}_{bit} {relation} half)"]
                 bench.saves.add(f"v({cell}.qb)")
+    # SLEEP follows the second edge, and edges 1, 3 and 5 are the first after READY
     bench.control += control + retention + [
         "let t_wake_ns = max(wake_one_ns, wake_two_ns)",
         "let retained = (lost eq 0) * (errors eq 0)",

@@ -139,7 +139,7 @@ def gap_control():
     bench = gen_benches.Bench("test")
     bench.sequence_edges("fast", 5)
     bench.sequence_edges("slow", 25)
-    bench.precharge_gaps(["fast", "slow"])
+    bench.precharge_gaps("fast", "slow")
     return bench.control + ['echo "pre_after_wl_ns = $&pre_after_wl_ns"', 'echo "pre_after_sae_ns = $&pre_after_sae_ns"',
                             'echo "pre_before_wl_ns = $&pre_before_wl_ns"', 'echo "wl_sae_fast = $&fast_wl_sae_ns"']
 
