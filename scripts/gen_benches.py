@@ -439,9 +439,7 @@ def wake():
             control.append(f"let wake_{name}_ns = (wake_{name}_last - wake_{name}_start) * 1e9")
 
     # at each READY rise, DONE low, RWLOFF high and PRE_N low, after a replica cycle's DONE
-    control += ["let ready_order = 1", "let wake_cycle = 1"]
-    bench.control += control
-    control = []
+    bench.control += control + ["let ready_order = 1", "let wake_cycle = 1"]
     for name, start in (("start", RESET_END), ("one", wake_one), ("two", wake_two)):
         bench.ready_check(name, start, stop - 1, cycle=name != "start")
 
@@ -457,7 +455,7 @@ def wake():
                               f"let lost = lost + (k_{name}_{word}_{bit} {relation} half)"]
                 bench.saves.add(f"v({cell}.qb)")
     # SLEEP follows the second edge, and edges 1, 3 and 5 are the first after READY
-    bench.control += control + retention + [
+    bench.control += retention + [
         "let t_wake_ns = max(wake_one_ns, wake_two_ns)",
         "let retained = (lost eq 0) * (errors eq 0)",
         "let sleep_read_errors = errors_2",

@@ -192,7 +192,7 @@ def ready_control():
 
 def wake_sources(done, ready_at, rwloff_low=(), pre_high=()):
     sources = {"xdut.done": pulses(*done), "xdut.rwloff": pwl([(0, SUPPLY)]), "xdut.pre_n": pulses(*pre_high),
-               "ready": pwl([(0, 0)] if ready_at is None else [(0, 0), (ready_at, 0), (ready_at + 0.05, SUPPLY)])}
+               "ready": pwl([(0, 0)] if ready_at is None else step(0, 0, SUPPLY, ready_at))}
     if rwloff_low:
         (fall, rise), = rwloff_low
         sources["xdut.rwloff"] = pwl([(0, SUPPLY), (fall, SUPPLY), (fall + 0.05, 0), (rise, 0), (rise + 0.05, SUPPLY)])
