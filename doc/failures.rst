@@ -98,7 +98,10 @@ Timestep too small in the macro benches
    chgtol=1e-16`` or ``cshunt=1e-17``. None of these is a fix. With ``cshunt=1e-17`` the fault's
    access benches at tt and ss finished and counted errors, but the clean macro's ``access`` bench
    at tt then stopped at 70.36 ns, and ``gmin=1e-10`` would add about 0.1 nA to every junction in
-   the sleep bench. The device that fails to converge has not been found.
+   the sleep bench. A 1 pF capacitor from the bench's vdd node to ground let the fault's deck at
+   tt finish with 16 wrong bits, but its deck at ss then stopped at 56.04 ns instead of 46.0 ns,
+   so it moves the stop and does not remove it. It is not used, also because the benches feed
+   each supply pin through 1 Ω alone. The device that fails to converge has not been found.
 
    The benches therefore keep Gear integration and KLU, with which every bench of the clean macro
    finished at every corner in the whole sign-off run. A run that stops this way is a failed run,
@@ -122,6 +125,18 @@ Macro transient too slow for the run limit
    ``access`` bench at tt took 13.6 CPU minutes for 102 ns with ``reltol=1e-4`` and a 10 ps
    step limit, which would put the march near 100 minutes. Fix: KLU, default ``reltol`` and a
    1 ns step limit, about 2 CPU seconds per simulated nanosecond.
+
+March over the run time-out in CI
+   A whole sign-off run on eight cores took 26 and 28.5 minutes of wall time for the
+   two ``march`` runs at tt, beside seven other runs, against about 23 CPU minutes for one run
+   alone. CI then failed the spec check on a machine that took 9 % longer for the fault check.
+   The part of that log which was kept shows the same wake_stretch and rsnm_6sigma figures as this
+   run, but not the item that failed, so a time-out of a march run is the likely cause, not a
+   proven one.
+   Fix: the ``march`` bench has a 45-minute time-out, the longest benches are listed first so that
+   they start first, and the ``sleep`` bench lets its step grow to 10 ns while VDDP decays with
+   the clock stopped. That took the ``sleep`` run at ff from 930 to 212 CPU seconds, with the same
+   1.50 µA (``signoff sim`` at ff).
 
 Delay lines in the wake bench
    ``wake`` bench at tt stopped with 'timestep too small' at 0.26 ns when READY was delayed by

@@ -174,7 +174,7 @@ allow, and its collapsed case uses a bench switch of 100 ohm on VDDP during the 
 | snm | rsnm_m4s_mv, rsnm_m6s_mv, distributions | all five, two samples | 23 to 30 s |
 | wm | wm_m4s_mv, distributions | all five, two samples | 95 to 143 s |
 | wake | t_wake_ns, retained, sleep_read_errors, first_read_errors, ready_order, wake_cycle | all five | 470 to 510 s |
-| sleep | i_sleep_ua, settled VDDP and its drift | ff | about 930 s |
+| sleep | i_sleep_ua, settled VDDP and its drift | ff | about 210 s |
 | power | i_supply_ua | tt | about 200 s |
 | column | errors, split, SAE to Q (design bench of the column path, no row) | run by hand | about 18 s |
 
