@@ -142,6 +142,14 @@ Delay lines in the wake bench
    ``wake`` bench at tt stopped with 'timestep too small' at 0.26 ns when READY was delayed by
    lossless transmission lines. Fix: XSPICE buffers delay a digital copy of READY.
 
+Default delay of the READY bridge
+   A hand run of the ``wake`` deck at ss, with more nodes saved, showed the first CLK edge 2.37 ns
+   after READY, and EN 1.37 ns after it, where the bench names 1 ns and 0.2 ns. The analog-to-digital
+   bridge that senses READY has a default delay of 1 ns, which added to every copy. So the rows
+   first_read and wake had been judged with the first edge about 1 ns later than the least allowed
+   time. Fix: the bridge's delay is set to 1 ps. ``signoff sim`` of ``wake`` at ss then gave
+   11.77 ns (12.78 ns before) and met first_read, sleep_during_read, wake_cycle and ready_order.
+
 Measures that read unsaved vectors
    The first ``access`` run saved only the pins, so ``half`` (from the bench supply) and every
    measure built on it failed, and the run was void. A ``.save`` of ``i(vvdd)`` also saved

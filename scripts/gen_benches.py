@@ -367,9 +367,10 @@ def wake():
     # clock, enable and address follow READY, so every first edge comes at the least allowed time
     delays = {"r1": WAKE_SETUP, "r6": WAKE_SETUP + 5, "r11": WAKE_SETUP + 10, "r16": WAKE_SETUP + 15, "ren": 0.2,
               "rsleep": WAKE_SETUP + 10 + SLEEP_AFTER_EDGE}
+    # the bridge's own delay defaults to 1 ns, which would push every edge 1 ns later than named
     lines = ["* READY copies delayed in XSPICE gates, as 0 to 1 V levels with 50 ps edges",
              "AREADY [ready] [ready_digital] ready_sense",
-             ".model ready_sense adc_bridge(in_low={0.4*vdd} in_high={0.6*vdd})"]
+             ".model ready_sense adc_bridge(in_low={0.4*vdd} in_high={0.6*vdd} rise_delay=1p fall_delay=1p)"]
     for name, delay in delays.items():
         # the sleep request holds past the phase boundary, where the PWL part takes over
         fall = 100.0 if name == "rsleep" else delay
