@@ -96,6 +96,27 @@ wake bench reports the worse of a wake after 1 us of sleep and a wake from a VDD
 switch discharged during the second sleep (ss: 11.92 and 12.78 ns). In sleep at ff, VDDP settles
 at 0.178 V and drifts by -0.03 mV/us over the last 2 us of the 20 us run.
 
+The wake-up from a collapsed VDDP at ss runs as below. The times come from the `wake` deck that
+`signoff sim` wrote at ss, run by hand with more nodes saved, on the schematic. Each handshake
+step of the sequencer takes 1.1 to 1.3 ns of kit gates at ss and -40 °C, which is why the
+wake_stretch row is missed.
+
+| Event | Time after SLEEP falls |
+|---|---|
+| HDR falls, header on | 0.41 ns |
+| VDDP reaches 90 % | 1.45 ns |
+| PWR_OK rises | 1.63 ns |
+| RWLEN rises, replica-only cycle | 2.80 ns |
+| DONE rises | 3.60 ns |
+| RWLEN falls | 4.86 ns |
+| PRE_N falls, precharge on | 6.07 ns |
+| DONE falls | 6.71 ns |
+| READY rises | 7.79 ns |
+| First CLK edge, 1 ns after READY at the bench source | 9.16 ns |
+| WLEN rises | 10.29 ns |
+| SAE rises | 11.14 ns |
+| Q settles | 11.76 ns |
+
 The bitcell uses a 0.15/0.18 um pass gate, a 0.30/0.13 um pull-down and a 0.15/0.45 um pull-up.
 Its margin benches hold 500 cells for each storage state, aged by 30 mV on the devices that the
 stored data holds on, with the kit's mismatch on every device.
@@ -173,7 +194,7 @@ allow, and its collapsed case uses a bench switch of 100 ohm on VDDP during the 
 | march | errors, over 32 writes, 32 reads and 4 writes and reads of the inverse | tt, once per speed | about 1360 s |
 | snm | rsnm_m4s_mv, rsnm_m6s_mv, distributions | all five, two samples | 23 to 30 s |
 | wm | wm_m4s_mv, distributions | all five, two samples | 95 to 143 s |
-| wake | t_wake_ns, retained, sleep_read_errors, first_read_errors, ready_order, wake_cycle | all five | 470 to 510 s |
+| wake | t_wake_ns, retained, sleep_read_errors, first_read_errors, ready_order, wake_cycle | all five | 470 to 610 s |
 | sleep | i_sleep_ua, settled VDDP and its drift | ff | about 210 s |
 | power | i_supply_ua | tt | about 200 s |
 | column | errors, split, SAE to Q (design bench of the column path, no row) | run by hand | about 18 s |
