@@ -88,8 +88,7 @@ project's own rows in ``signoff/fusarow.toml``. A case marked open is on ``signo
      - The march runs once per speed. The wake bench preloads the array by ``.ic`` and stops
        CLK during sleep. KLU and a 1 ns step limit bring one march run to about 23 CPU minutes,
        but beside seven other runs it takes up to 29 minutes of wall time, so the march bench has
-       a 45-minute time-out and starts first. The sleep bench's step grows to 10 ns while VDDP
-       decays.
+       a 45-minute time-out. The sleep bench's step grows to 10 ns while VDDP decays.
      - CPU time of every bench in the README.
    * - C1
      - SLEEP rising 0.1 ns after a read's CLK edge let ISO and RCLAMP rise before the output

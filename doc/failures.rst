@@ -130,13 +130,14 @@ March over the run time-out in CI
    A whole sign-off run on eight cores took 26 and 28.5 minutes of wall time for the
    two ``march`` runs at tt, beside seven other runs, against about 23 CPU minutes for one run
    alone. CI then failed the spec check on a machine that took 9 % longer for the fault check.
-   The part of that log which was kept shows the same wake_stretch and rsnm_6sigma figures as this
-   run, but not the item that failed, so a time-out of a march run is the likely cause, not a
-   proven one.
-   Fix: the ``march`` bench has a 45-minute time-out, the longest benches are listed first so that
-   they start first, and the ``sleep`` bench lets its step grow to 10 ns while VDDP decays with
-   the clock stopped. That took the ``sleep`` run at ff from 930 to 212 CPU seconds, with the same
-   1.50 µA (``signoff sim`` at ff).
+   The part of that log which was kept shows the same wake_stretch and rsnm_6sigma figures as the
+   run on eight cores, but not the item that failed, so a time-out of a march run is the likely
+   cause, not a proven one.
+   Fix: the ``march`` bench has a 45-minute time-out, and the ``sleep`` bench lets its step grow to
+   10 ns while VDDP decays with the clock stopped. That took the ``sleep`` run at ff from 930 to
+   212 CPU seconds, with the same 1.50 µA (``signoff sim`` at ff). The order of the benches in the
+   configuration does not decide when a run starts. ``signoff run`` queues the runs in the order
+   of the rows, so the two march runs started 7 and 11 minutes into the spec check.
 
 Delay lines in the wake bench
    ``wake`` bench at tt stopped with 'timestep too small' at 0.26 ns when READY was delayed by
