@@ -137,7 +137,9 @@ March over the run time-out in CI
    10 ns while VDDP decays with the clock stopped. That took the ``sleep`` run at ff from 930 to
    212 CPU seconds, with the same 1.50 µA (``signoff sim`` at ff). The order of the benches in the
    configuration does not decide when a run starts. ``signoff run`` queues the runs in the order
-   of the rows, so the two march runs started 7 and 11 minutes into the spec check.
+   of the rows, so the two march runs started 7 and 11 minutes into the spec check. In the
+   ``.ci/run`` on eight cores after the fix, the two march runs took 25.6 and 26.8 minutes of wall
+   time, and the whole run ended in SIGNOFF OPEN after 42 minutes.
 
 Delay lines in the wake bench
    ``wake`` bench at tt stopped with 'timestep too small' at 0.26 ns when READY was delayed by

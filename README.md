@@ -55,14 +55,14 @@ layout, although the access rows ask for the extracted array. Each figure is the
 | function_typical | 0 errors | 0 | tt, both speeds | march | met, schematic |
 | rsnm_4sigma | at least 40 mV | 57.9 mV | ff, sample 2 | snm | met, schematic with mismatch |
 | wm_4sigma | at least 100 mV | 313.5 mV | ss, sample 1 | wm | met, schematic with mismatch |
-| wake | at most 20 ns | 12.78 ns | ss | wake | met, schematic |
+| wake | at most 20 ns | 11.77 ns | ss | wake | met, schematic |
 | retention | 1 | 1 | every corner | wake | met, schematic |
 | sleep_current | at most 2 uA | 1.50 uA | ff | sleep | met, schematic |
 | supply_current | at most 400 uA | 211 uA | tt | power | met, schematic |
 | model_agreement | at most 15 % | none | | model | not built, pending |
 | logic_bench, logic_reset | 0 | none | | seq_tb | not built, pending |
 | flow_violations, flow_setup, flow_hold | 0, 0 ns, 0 ns | none | | seq_flow | not built, pending |
-| wake_stretch (stretch) | at most 10 ns | 12.78 ns | ss | wake | missed at ss, fs and sf |
+| wake_stretch (stretch) | at most 10 ns | 11.77 ns | ss | wake | missed at ss, met at tt, ff, sf and fs |
 | rsnm_6sigma (stretch) | at least 0 mV | 28.9 mV | ff, sample 2 | snm | met, schematic with mismatch |
 
 The configuration also holds rows of its own, for the findings of the design review
@@ -93,7 +93,8 @@ and the bench adds one error unless the slow split is at least 1.3 times the fas
 The last two columns give the time from the fall of the far word line and of SAE to precharge
 turning on, the worse of the two speeds. The
 wake bench reports the worse of a wake after 1 us of sleep and a wake from a VDDP that a bench
-switch discharged during the second sleep (ss: 11.92 and 12.78 ns). In sleep at ff, VDDP settles
+switch discharged during the second sleep (ss: 10.93 and 11.77 ns; tt 7.82, ff 5.90, sf 9.39
+and fs 9.84 ns, each the collapsed case). In sleep at ff, VDDP settles
 at 0.178 V and drifts by -0.03 mV/us over the last 2 us of the 20 us run.
 
 The wake-up from a collapsed VDDP at ss runs as below. The times come from the `wake` deck that
@@ -201,8 +202,10 @@ allow, and its collapsed case uses a bench switch of 100 ohm on VDDP during the 
 
 The CPU times are the user time of `signoff sim` runs of the same decks, taken with
 `/usr/bin/time` while the design was built, not by the sign-off run. In the `.ci/run` of this
-tree on eight cores, the spec check took 2380 s and the fault check 456 s of wall time, and the
-whole of `.ci/run` 47 minutes (212 CPU minutes), with the march as the longest run.
+tree on eight cores, the spec check took 2185 s and the fault check 349 s of wall time, and the
+whole of `.ci/run` 42 minutes. The two march runs, the longest, took 25.6 and 26.8 minutes of
+wall time beside the other runs, under their 45-minute time-out. The CPU time of that whole run
+was not measured.
 
 ## Planted faults
 
