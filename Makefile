@@ -2,23 +2,35 @@
 
 CONFIG := signoff/fusarow.toml
 BUILD := build
-GENERATED := ip/array.sp benches/march.sp benches/access.sp benches/wake.sp benches/sleep.sp benches/power.sp \
-  benches/snm.sp benches/wm.sp
+GENERATED := ip/array.sp benches/array_contents.inc benches/march.sp benches/access.sp benches/wake.sp benches/sleep.sp benches/power.sp \
+  benches/snm.sp benches/wm.sp benches/array_rw.sp
 
 .PHONY: all sim test unit logic signoff clean
 
-all: $(BUILD)/rtl/sequencer.sp $(GENERATED)
+all: $(BUILD)/rtl/sequencer.sp $(GENERATED) $(BUILD)/layout/array.gds
 
 # sequencer netlist and its SPICE view
 $(BUILD)/rtl/sequencer.sp: rtl/sequencer.sv scripts/build_sequencer.sh scripts/synth_sequencer.tcl scripts/spice_view.py
 	scripts/build_sequencer.sh $(BUILD)/rtl
 
+# drawn array and its plot
+KLAYOUT_RUN := KLAYOUT_PATH=$(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout klayout -zz
+
+$(BUILD)/layout/array.gds: layout/array.py
+	$(KLAYOUT_RUN) -rd output=$@ -r layout/array.py
+
+doc/array_layout.png: layout/array.py
+	$(KLAYOUT_RUN) -rd output=$(BUILD)/layout/array.gds -rd plot=$@ -r layout/array.py
+
 # typed-out array and macro benches
 ip/array.sp: scripts/gen_array.py
 	python3 scripts/gen_array.py $@
 
-benches/march.sp benches/access.sp benches/wake.sp benches/sleep.sp benches/power.sp &: scripts/gen_benches.py
+benches/array_contents.inc benches/march.sp benches/access.sp benches/wake.sp benches/sleep.sp benches/power.sp &: scripts/gen_benches.py
 	python3 scripts/gen_benches.py benches
+
+benches/array_rw.sp: scripts/gen_array_rw.py
+	python3 scripts/gen_array_rw.py $@
 
 benches/snm.sp benches/wm.sp &: scripts/gen_margin_decks.py
 	python3 scripts/gen_margin_decks.py --out benches
@@ -38,8 +50,11 @@ logic: all
 	  $(BUILD)/rtl/sg13g2_stdcell_functional.v $(BUILD)/rtl/sg13g2_udp.v
 	vvp -n $(BUILD)/rtl/smoke_netlist.vvp
 
+# every configuration, the drawn array first; a failed one fails the target after the rest have run
+CONFIGS := signoff/array.toml signoff/fusarow.toml
+
 signoff: all
-	signoff run $(CONFIG)
+	status=0; for config in $(CONFIGS); do signoff run $$config || status=1; done; exit $$status
 
 test: unit logic signoff
 
