@@ -217,6 +217,8 @@ end
 meas tran qmax_write max v(Q) from=29n to=32.5n
 meas tran qmin_write min v(Q) from=36n to=39.5n
 let q_held = (qmax_write lt vlow) & (qmin_write gt vhigh)
+* a Q that moves during a write counts as one error
+let errors = errors + 1 - q_held
 
 let split_mv = 1000 * split_min
 let sae_to_q_ns = 1e9 * delay_max

@@ -79,56 +79,10 @@ XSA7 SAT7 SAB7 SAE PRE_N ISO Q7 VDDP VDD VSS senseamp
 * replica timing
 XREP RWL SPD PRE_N RD SAE DONE RWLOFF VDDP VDDA VDD VSS replica
 
-* estimated wire loads
-CWL0 WL0 VSS 8f
-CWL1 WL1 VSS 8f
-CWL2 WL2 VSS 8f
-CWL3 WL3 VSS 8f
-CWL4 WL4 VSS 8f
-CWL5 WL5 VSS 8f
-CWL6 WL6 VSS 8f
-CWL7 WL7 VSS 8f
-CWL8 WL8 VSS 8f
-CWL9 WL9 VSS 8f
-CWL10 WL10 VSS 8f
-CWL11 WL11 VSS 8f
-CWL12 WL12 VSS 8f
-CWL13 WL13 VSS 8f
-CWL14 WL14 VSS 8f
-CWL15 WL15 VSS 8f
-CRWL RWL VSS 8f
-CBL0 BL0 VSS 5f
-CBLB0 BLB0 VSS 5f
-CBL1 BL1 VSS 5f
-CBLB1 BLB1 VSS 5f
-CBL2 BL2 VSS 5f
-CBLB2 BLB2 VSS 5f
-CBL3 BL3 VSS 5f
-CBLB3 BLB3 VSS 5f
-CBL4 BL4 VSS 5f
-CBLB4 BLB4 VSS 5f
-CBL5 BL5 VSS 5f
-CBLB5 BLB5 VSS 5f
-CBL6 BL6 VSS 5f
-CBLB6 BLB6 VSS 5f
-CBL7 BL7 VSS 5f
-CBLB7 BLB7 VSS 5f
-CBL8 BL8 VSS 5f
-CBLB8 BLB8 VSS 5f
-CBL9 BL9 VSS 5f
-CBLB9 BLB9 VSS 5f
-CBL10 BL10 VSS 5f
-CBLB10 BLB10 VSS 5f
-CBL11 BL11 VSS 5f
-CBLB11 BLB11 VSS 5f
-CBL12 BL12 VSS 5f
-CBLB12 BLB12 VSS 5f
-CBL13 BL13 VSS 5f
-CBLB13 BLB13 VSS 5f
-CBL14 BL14 VSS 5f
-CBLB14 BLB14 VSS 5f
-CBL15 BL15 VSS 5f
-CBLB15 BLB15 VSS 5f
+* estimated wire loads of the nets outside the drawn array
+* replica word line: the extracted word-line wire (20.4 fF) plus the gates of the 26 pass gates
+* that a row has beyond the replica's six, so RWL falls no sooner than WL15
+CRWL RWL VSS 28f
 CSAE SAE VSS 20f
 CPRE_N PRE_N VSS 20f
 CCSEL CSEL VSS 20f

@@ -55,8 +55,8 @@ XD13 RBL VSS qd13 VDDA VDDA VSS halfcell
 XD14 RBL VSS qd14 VDDA VDDA VSS halfcell
 XD15 RBL VSS qd15 VDDA VDDA VSS halfcell
 
-* estimated wire of a 16-cell bitline plus the column mux junctions
-CW RBL VSS 8f
+* extracted wire of an array bitline (16.3 fF) plus about 3 fF of column-block junctions
+CW RBL VSS 19f
 
 * detector: plain inverter, trips near half VDDP
 XDET RBL DET VDDP VDD VSS replica_inv wn=0.3u wp=0.6u

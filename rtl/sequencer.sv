@@ -29,8 +29,8 @@ module sequencer (
 );
 
   logic accept, accept_drive, busy, busy_rst_n, data_rst_n, we_q, rd_q, active;
-  logic iso_in, iso_in_n, done_i, rwloff_i;
-  logic awake, asleep, wake_busy, wake_done;
+  logic iso_in, iso_in_n, done_i, rwloff_i, rwloff_pre, wake_tail;
+  logic awake, asleep, wake_busy, wake_done, wake_set, wake_run;
   logic sleep_late, sleep_go, wake_start, wake_seen, wake_go;
   logic awake_rst_n, wake_busy_rst_n, wake_done_rst_n;
   logic [5:0] sleep_tap;
@@ -41,10 +41,14 @@ module sequencer (
   (* keep *) sg13g2_and2_1 u_iso_done   (.X(done_i),   .A(DONE),   .B(iso_in_n));
   (* keep *) sg13g2_or2_1  u_iso_rwloff (.X(rwloff_i), .A(RWLOFF), .B(iso_in));
 
+  // Release precharge at the end of the wake cycle without waiting for RWLOFF
+  // Every array word line is still clamped then, so precharge meets only the replica cells.
+  (* keep *) sg13g2_or3_1  u_iso_pre    (.X(rwloff_pre), .A(RWLOFF), .B(iso_in), .C(wake_tail));
+
   // Accept an access
   // READY rises without a clock, so EN must stay low after SLEEP rises or while RST_N is low
   // until READY has been high for a setup time before CLK.
-  assign READY  = ~SLEEP & awake & RST_N;
+  assign READY  = ~SLEEP & (awake | wake_go) & RST_N;
   assign accept = EN & READY;
 
   // Drive the capture enables
@@ -88,8 +92,8 @@ module sequencer (
 
   // Order precharge and word lines
   // These gates are placed by hand so that WLEN, RWLEN, WREN and RD all wait for the PRE_N pin itself.
-  (* keep *) sg13g2_or2_1    u_active (.X(active), .A(busy),   .B(wake_busy));
-  (* keep *) sg13g2_nand2b_2 u_pre_n  (.Y(PRE_N),  .A_N(active), .B(rwloff_i));
+  (* keep *) sg13g2_or3_1    u_active (.X(active), .A(busy),   .B(wake_set), .C(wake_run));
+  (* keep *) sg13g2_nand2b_2 u_pre_n  (.Y(PRE_N),  .A_N(active), .B(rwloff_pre));
   (* keep *) sg13g2_and2_2   u_wlen   (.X(WLEN),   .A(busy),   .B(PRE_N));
   (* keep *) sg13g2_and2_1   u_rwlen  (.X(RWLEN),  .A(active), .B(PRE_N));
   (* keep *) sg13g2_and3_1   u_wren   (.X(WREN),   .A(busy),   .B(PRE_N), .C(we_q));
@@ -124,6 +128,14 @@ module sequencer (
   (* keep *) sg13g2_dlhrq_1 u_wake_done (.Q(wake_done), .D(1'b1), .GATE(wake_seen),  .RESET_B(wake_done_rst_n));
 
   assign asleep = ~awake;
+  assign wake_tail = wake_done & asleep;
+
+  // Shorten the wake cycle
+  // The set and end terms reach ACTIVE and READY directly, ahead of the latches that hold them.
+  // DONE ends the replica-only cycle at once, and the latch reset follows more than 1 ns before
+  // DONE falls again, so the cycle cannot restart.
+  assign wake_set = wake_start;
+  assign wake_run = wake_busy & ~done_i;
 
   // Drive clamps, isolation and header
   // ISOIN and RCLAMP drop as soon as PWR_OK is high, ahead of the replica-only cycle.
