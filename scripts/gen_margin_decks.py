@@ -7,8 +7,9 @@ import sys
 CELLS = 500
 SWEEP_POINTS = 216
 WRITE_FLOOR = -0.2
-WRITE_LEVELS = 42
-LOOP_POINTS = 15
+WRITE_STEPS = 63
+LOOP_START = 0.2
+LOOP_STEPS = 15
 
 # Raise |Vt| by 30 mV through the PSP instance's delvto. The kit's PSP takes
 # a positive delvto as a larger |Vt| for pmos too (tests/test_aging_sign.py).
@@ -158,11 +159,22 @@ def wm_deck():
     lines += aging_loop("xb", "q0")
     lines += [
         "",
-        "* sweep the loop input inside each bitline level",
+        "* size the sweeps from the supply",
         "let top = @vsupply[dc]",
-        f"let step = top / {LOOP_POINTS}",
-        f"let level = (top - ({WRITE_FLOOR})) / {WRITE_LEVELS}",
-        f"dc vx 0 $&top $&step vwrite {WRITE_FLOOR} $&top $&level",
+        f"let step = top / {LOOP_STEPS}",
+        f"let level = (top - ({WRITE_FLOOR})) / {WRITE_STEPS}",
+        "",
+        "* The loop input starts below the middle branch of every cell, where the",
+        "* extraction ends each upper branch, and skips the unused lower branch.",
+        f"let loop_start = top * {LOOP_START}",
+        "",
+        "* End both sweeps half a step past the supply, since a sweep that ends",
+        "* on it can lose its last point to rounding.",
+        "let loop_stop = top + step / 2",
+        "let write_stop = top + level / 2",
+        "",
+        "* sweep the loop input inside each bitline level",
+        f"dc vx $&loop_start $&loop_stop $&step vwrite {WRITE_FLOOR} $&write_stop $&level",
         "wrdata wm.txt all",
         "echo write sweep done",
         "quit",
@@ -178,8 +190,12 @@ def main():
     parser = argparse.ArgumentParser(description=__doc__)
     parser.add_argument("--out", default="benches", help="folder for snm.sp and wm.sp")
     parser.add_argument("--cells", type=int, default=CELLS, help="cells per state, for hand runs")
+    parser.add_argument("--loop-steps", type=int, default=LOOP_STEPS, help="loop input steps, for hand runs")
+    parser.add_argument("--write-steps", type=int, default=WRITE_STEPS, help="bitline steps, for hand runs")
     args = parser.parse_args()
     globals()["CELLS"] = args.cells
+    globals()["LOOP_STEPS"] = args.loop_steps
+    globals()["WRITE_STEPS"] = args.write_steps
 
     # write both decks
     for name, text in (("snm.sp", snm_deck()), ("wm.sp", wm_deck())):

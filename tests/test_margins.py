@@ -104,6 +104,39 @@ def test_write_trip_found():
     assert margins.write_trip(INPUTS, LEVELS, folded_loop(0.62)) == pytest.approx(0.62, abs=0.002)
 
 
+def shaped_loop(trip, fold, shape):
+    """Broken-loop grid whose S-curve folds at loop input fold and bitline level trip."""
+    def output(x, level):
+        if x < 0.25:
+            return x + 0.05
+        return x + shape(level - trip) - 20 * (x - fold) ** 2
+    return [[output(x, level) for x in INPUTS] for level in LEVELS]
+
+
+def test_write_trip_between_grid_points():
+    # The fold sits half an input step from the nearest point, where the
+    # least point alone would read 12.5 mV high, and between two levels.
+    print("fold at 0.775 V loop input and 0.4137 V bitline, both off the grid")
+    grid = shaped_loop(0.4137, 0.775, lambda delta: delta)
+    assert margins.write_trip(INPUTS, LEVELS, grid) == pytest.approx(0.4137, abs=0.0005)
+
+
+@pytest.mark.parametrize("trip", [0.3551, 0.4137, 0.6249])
+def test_write_trip_on_steep_transfer(trip):
+    # The stored node follows a tanh of the bitline level, 50 mV wide,
+    # as the cell's own open loop does near its trip.
+    print(f"tanh transfer folding at {trip} V, off the grid in both directions")
+    grid = shaped_loop(trip, 0.7715, lambda delta: 0.3 * math.tanh(delta / 0.05))
+    assert margins.write_trip(INPUTS, LEVELS, grid) == pytest.approx(trip, abs=0.0005)
+
+
+def test_vertex_of_known_parabola():
+    print("parabola with its least value 0.2 at 1.3, sampled on even and uneven steps")
+    for inputs in ([0.0, 1.0, 2.0], [0.5, 1.0, 1.6]):
+        values = [3 * (x - 1.3) ** 2 + 0.2 for x in inputs]
+        assert margins.vertex(inputs, values, 1) == pytest.approx(0.2, abs=1e-9)
+
+
 def test_write_trip_with_swapped_sign_fails():
     print("a stored node that falls as the bitline rises is refused")
     with pytest.raises(margins.MarginError):
@@ -212,6 +245,17 @@ def test_garbled_line_fails(tmp_path):
     result = run_post("wm", tmp_path)
     assert result.returncode != 0
     assert "not a number" in result.stderr
+
+
+def test_short_top_level_fails(tmp_path):
+    print("wm post script on a table whose bitline stops a level below the supply")
+    lines = open(os.path.join(CASES, "margins_wm.txt")).read().splitlines()
+    top = max(float(line.split()[1]) for line in lines[1:])
+    kept = [line for line in lines[1:] if float(line.split()[1]) < top - 1e-6]
+    (tmp_path / "wm.txt").write_text("\n".join(lines[:1] + kept) + "\n")
+    result = run_post("wm", tmp_path)
+    assert result.returncode != 0
+    assert "below the supply" in result.stderr
 
 
 def test_short_line_fails(tmp_path):

@@ -108,21 +108,59 @@ ABOVE = "above"
 BELOW = "below"
 
 
+def lagrange(points, x):
+    """Value at x of the polynomial through points."""
+    total = 0.0
+    for i, (xi, yi) in enumerate(points):
+        term = yi
+        for j, (xj, _) in enumerate(points):
+            if j != i:
+                term *= (x - xj) / (xi - xj)
+        total += term
+    return total
+
+
 def equilibrium_level(levels, outputs, target):
     """Bitline level at which the broken loop returns its own input.
 
     The stored node rises with the bitline level, so the answer is unique.
-    Returns ABOVE or BELOW when the crossing lies outside the levels.
+    A cubic through the four levels around the crossing places it well
+    inside one step. Returns ABOVE or BELOW when the crossing lies outside
+    the levels.
     """
     if outputs[0] >= target:
         return BELOW
     if outputs[-1] < target:
         return ABOVE
-    for index in range(1, len(levels)):
-        if outputs[index] >= target:
-            before, after = outputs[index - 1] - target, outputs[index] - target
-            return levels[index - 1] + before / (before - after) * (levels[index] - levels[index - 1])
-    raise MarginError("stored node does not rise with the bitline level")
+    index = next((i for i in range(1, len(levels)) if outputs[i] >= target), None)
+    if index is None:
+        raise MarginError("stored node does not rise with the bitline level")
+
+    # fit the levels around the crossing
+    first = min(max(index - 2, 0), max(len(levels) - 4, 0))
+    points = list(zip(levels[first:first + 4], outputs[first:first + 4]))
+
+    # bisect between the bracketing levels, where the fit meets both ends
+    low, high = levels[index - 1], levels[index]
+    for _ in range(40):
+        middle = (low + high) / 2
+        if lagrange(points, middle) >= target:
+            high = middle
+        else:
+            low = middle
+    return (low + high) / 2
+
+
+def vertex(inputs, values, index):
+    """Least value of the parabola through a discrete minimum and its neighbours."""
+    x0, x1, x2 = inputs[index - 1], inputs[index], inputs[index + 1]
+    y0, y1, y2 = values[index - 1], values[index], values[index + 1]
+    slope = (y1 - y0) / (x1 - x0)
+    curvature = ((y2 - y1) / (x2 - x1) - slope) / (x2 - x0)
+    if curvature <= 0:
+        return y1
+    at = (x0 + x1) / 2 - slope / (2 * curvature)
+    return y0 + slope * (at - x0) + curvature * (at - x0) * (at - x1)
 
 
 def write_trip(inputs, levels, grid):
@@ -130,10 +168,11 @@ def write_trip(inputs, levels, grid):
 
     grid[i][k] is the stored node at levels[i] and loop input inputs[k].
     The equilibria trace the cell's S-curve over the loop input, and the
-    flip is the lowest level on its upper branch. Returns None when the
-    cell keeps its state at the lowest level.
+    flip is the lowest level on its upper branch, found between the input
+    points by a parabola through the least point and its neighbours.
+    Returns None when the cell keeps its state at the lowest level.
     """
-    if len(levels) < 2 or any(b <= a for a, b in zip(levels, levels[1:])):
+    if len(levels) < 4 or any(b <= a for a, b in zip(levels, levels[1:])):
         raise MarginError("bitline levels do not rise")
     if len(inputs) < 3 or any(b <= a for a, b in zip(inputs, inputs[1:])):
         raise MarginError("loop input does not rise")
@@ -145,15 +184,20 @@ def write_trip(inputs, levels, grid):
     index = len(inputs) - 1
     while index >= 0 and branch[index] == ABOVE:
         index -= 1
-    upper = []
+    top = index
     while index >= 0 and branch[index] != ABOVE:
-        upper.append(branch[index])
         index -= 1
-    if not upper or index < 0:
+    if top < 0 or index < 0:
         raise MarginError("no upper branch: the cell does not hold its state")
-    if BELOW in upper:
+    upper = range(index + 1, top + 1)
+    if any(branch[k] == BELOW for k in upper):
         return None
-    return min(upper)
+
+    # refine the least point unless it ends the branch
+    least = min(upper, key=lambda k: branch[k])
+    if least - 1 in upper and least + 1 in upper:
+        return vertex(inputs, branch, least)
+    return branch[least]
 
 
 def split_levels(outer, *columns):
@@ -268,6 +312,8 @@ def wm_margins(folder):
             inputs = blocks[0][1][0]
             if any(block_inputs != inputs for _, (block_inputs, _) in blocks):
                 raise MarginError(f"{path}: loop input differs between bitline levels")
+            if levels[-1] < inputs[-1] - 1e-4:
+                raise MarginError(f"{path}: top bitline level {levels[-1]:.4f} V stops below the supply")
             grid = [outputs for _, (_, outputs) in blocks]
             trip = write_trip(inputs, levels, grid)
             # An unwritten cell counts at the lowest level, which is above
