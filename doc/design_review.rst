@@ -59,8 +59,9 @@ project's own rows in ``signoff/fusarow.toml``. A case marked open is on ``signo
      - high
      - A Schmitt trigger with a footer disabled while HDR is high gives a coarse PWR_OK, which
        only starts one replica-only cycle. Its DONE releases CLAMP and ISO.
-     - ``wake`` bench, including a wake from a collapsed VDDP, at every corner. The DC sweep of
-       the detector's trip points is open.
+     - ``wake`` bench, including a wake from a collapsed VDDP, at every corner. Rows
+       ``detector_rise``, ``detector_rise_cold``, ``detector_rise_margin`` and
+       ``detector_hysteresis`` from the ``detector`` bench, a slow VDDP ramp up and down.
    * - R7
      - Reset left outputs unknown, and HDR could stay high at power-up.
      - high
@@ -128,3 +129,116 @@ project's own rows in ``signoff/fusarow.toml``. A case marked open is on ``signo
        section shorten the fast delay. Both splits are printed.
      - Row ``split_gain`` (at least 1.3), from the ``access`` bench at every corner, which also
        counts an access error below 1.3.
+
+First landing
+-------------
+
+The macro as first landed was read as netlists and as waveforms of the ``access`` bench at tt,
+and cases were added from a random read and write sequence at two crossings, other methods for
+the cell margins and a 60 µs sleep at ff and fs.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 8 30 27
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run
+   * - F1
+     - Runs stopped with 'timestep too small' at node vdd (``power`` and ``march`` at tt, the
+       write-mux fault at tt and ss, a random sequence at ss, 1.08 V, 85 °C).
+     - high
+     - Gear with ``reltol=5e-4`` for every bench, and ``reltol=1e-4`` in the ``access`` bench,
+       whose slow read at sf stopped under 5e-4. The march at speed 1 stopped at 85.5 ns under the
+       default tolerance. The runs and their CPU time are in ``doc/failures.rst``.
+     - The whole ``signoff run`` of both configurations, and the CPU time of every bench in the
+       README.
+   * - F2
+     - Each column fault reran the 5-minute ``access`` bench at five corners.
+     - medium
+     - Row ``column_function`` from the ``column`` bench at every corner. Both column faults aim
+       at it.
+     - Fault check of ``signoff run signoff/fusarow.toml``.
+   * - F3
+     - Matching was checked only in a scratch deck.
+     - medium
+     - Row ``function_mismatch``: the ``access`` bench with the kit's mismatch on every
+       transistor at ss and sf, two samples each.
+     - That row.
+   * - F4
+     - The selected word line stays high about 0.9 ns after DONE, so the selected row's bitlines
+       discharge fully on every read.
+     - low
+     - None yet. The supply row keeps its margin.
+     - ``access`` and ``power`` benches.
+   * - F5
+     - Wake-up at ss missed the 10 ns stretch (11.77 ns).
+     - low (stretch)
+     - Three recorded attempts (``doc/failures.rst``). The kept design lets the set and end terms
+       of the wake cycle reach ACTIVE and READY ahead of their latches, and releases precharge at
+       the end of the wake cycle without waiting for RWLOFF, since every array word line is still
+       clamped then. The row is still missed at ss.
+     - Row ``wake_stretch`` at ss.
+   * - F6
+     - The array's contents were typed out in every macro bench.
+     - low
+     - One generated include file, ``benches/array_contents.inc``, that every macro bench reads,
+       with ``.param checker`` choosing the checkerboard or all zeros.
+     - Every macro bench on the extracted array.
+   * - F7
+     - The write margin read up to 6.1 mV high on a coarse grid whose top bitline level stopped
+       short of the supply.
+     - low
+     - A cubic through the four bitline levels around each crossing, a parabola at the lowest
+       point of the upper branch, 20.3 mV bitline steps and both sweeps ending past the supply.
+       Halving both steps moves the mean by 0.25 to 0.27 mV at ss.
+     - ``tests/test_margins.py`` (a trip between grid points, a top level short of the supply) and
+       row ``wm_4sigma`` at every corner.
+   * - F8
+     - The sleep bench held one periphery state, and other held data drew 1.541 µA at ff against
+       its 1.50 µA.
+     - low
+     - The ``sleep`` bench sleeps twice, first with Q all ones after a read, then with Q all
+       zeros after a write of ones to another row and column, and reports the larger current. A
+       1 ns time grid holds the accesses, and the step grows to 10 ns only in sleep.
+     - Row ``sleep_current`` at ff, which also prints both currents.
+
+Layout plan
+-----------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 8 30 27
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run
+   * - L1
+     - A cell whose halves are mirror images shorts q to qb, and shared bitline contacts would land
+       on the Metal1 supply rail.
+     - medium
+     - The cell is symmetric under a 180° turn about its centre, with the n-well and VDDA through
+       the middle and VSS on both horizontal edges. Each cell has its own bitline contact.
+     - LVS of ``signoff/array.toml``. The extracted q and qb of each cell agree within 0.52 %.
+   * - L2
+     - Storage-node names such as ``xdut.xarray.xr0c0.q`` do not exist in the flat extracted
+       array, so every ``.ic`` would void the run.
+     - medium
+     - The array schematic is written flat, so each storage node is a net of the array
+       (``xr0c0_q``) and keeps that name in the extraction. The layout fault aims at LVS.
+     - Every macro bench on the extracted array, and the fault ``array_bitline_via_slip``.
+   * - L3
+     - The CI budget did not close.
+     - medium to high
+     - Faults aim at the shortest bench, the mismatch row uses two samples at two corners, and
+       the budget is rebased on an extracted ``access`` run at ss.
+     - Wall and CPU time of the whole CI in the README.
+   * - L4
+     - A bench cannot keep only the critical row and column.
+     - low
+     - The whole extracted array is simulated, capacitance only.
+     - None needed.

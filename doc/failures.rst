@@ -33,10 +33,56 @@ Coarse bitline grid in the write margin
    17 levels (80 mV apart) biased the write margin by +6 mV on the mean and 21 mV at worst. Fix: 43
    levels.
 
+Write margin read high on the bitline grid (F7)
+   The extraction took the grid point nearest the flip and joined levels 30.5 mV apart by straight
+   lines, while the stored node follows a steep sigmoid of the bitline level near the trip. On a
+   20-cell deck at ss with a 9 mV by 5 mV reference grid, the old method read the mean 4.6 mV high.
+   Fix: a cubic through the four levels around each crossing, a parabola through the lowest point
+   of the upper branch and its neighbours, and 20.3 mV bitline steps. ``wm`` at ss then read
+   309.58 and 310.15 mV (313.54 and 314.19 mV before), and halving both steps moved the means by
+   0.25 to 0.27 mV (``signoff sim`` of the bench and of a scratch copy with both steps halved).
+
+Top bitline level short of the supply
+   A DC sweep that ends exactly on the supply lost its last point to rounding, so the top level was
+   1.0495 V at 1.08 V. Fix: both sweeps end half a step past the supply, and the extraction fails
+   when the top level stops below it.
+
 Aging alter on a sum
    ``alter @...[delvto] = d + 0.03`` set -0.02. Fix: compute the value with ``let`` first and alter
    to that vector. The pmos sign was then checked on its own: +0.03 raises the threshold magnitude
    by 30 mV for both types (``tests/test_aging_sign.py``).
+
+Array layout
+------------
+
+The drawn array was built on a 2 x 2 scratch array with tie columns, checked with the kit's DRC
+deck and LVS through ``signoff run signoff/array.toml --only drc,lvs``, before it was stepped to
+16 x 16.
+
+Poly neck between the two gates of an inverter (Gat.a)
+   The poly that joins the pull-down gate to the wider pull-up gate overlapped it by 0.025 µm with
+   its edge 0.03 µm outside, which left a corner-to-corner width under 0.13 µm (32 hits on the
+   2 x 2 array). Fix: a 0.31 µm wide joining block that ends exactly at the pull-up gate's lower
+   edge.
+
+Poly neck at the word-line contact (Gat.a)
+   The word-line contact pad overlapped the pass-gate poly by only 0.07 µm, which left a diagonal
+   neck (16 hits). Fix: the strip rises to 1.00 µm and the pad moved to (0.96, 1.02) µm. The neck
+   is now 0.16 µm wide, with 0.188 µm to the pull-up gate (Gat.b).
+
+No Metal2 end cap on the strap vias (M2.c1)
+   The Via1s of the tie-column straps at the array's top and bottom edges had no Metal2 end cap
+   (4 hits). Fix: the straps run 0.15 µm past each row edge.
+
+Extracted bitlines three times the estimate
+   The schematic carried 5 fF of wire on each bitline and 8 fF on each word line. The extracted
+   array has 16.3 fF on a bitline (15.0 fF beside a tie column) and 20.4 fF on a word line, and
+   about a third of a bitline's wire is coupling to the neighbouring column's line. The replica
+   bitline and the replica word line kept the old estimates, so the replica would have fired
+   sense enable early and RWL would have fallen ahead of the array's word lines, against the order
+   that RWLOFF stands for. Fix: the replica bitline carries 19 fF (the extracted wire and the
+   column block's junctions) and RWL 28 fF (the extracted word-line wire and the gates of the pass
+   gates that a row has beyond the replica's six).
 
 Column path
 -----------
@@ -107,12 +153,29 @@ Timestep too small in the macro benches
    finished at every corner in the whole sign-off run. A run that stops this way is a failed run,
    never a pass.
 
+Solver tolerance on the extracted array (F1)
+   Each setting was tried on ``signoff sim`` runs of the macro benches with the extracted array.
+   With the default ``reltol`` (1e-3) the ``access`` bench ran through at all five corners, but
+   the ``march`` at speed 1 stopped with 'timestep too small' at node vdd at 85.5 ns, and the
+   ``array_rw`` bench stopped at fs at 70.0 ns. With ``reltol=5e-4`` the ``access`` bench at sf
+   stopped the same way at 92.4 ns, just after SAE rose in the slow read, while tt, ss, ff, fs,
+   both mismatch samples at sf and the ``wake`` bench at ss ran through. With ``reltol=1e-4`` the
+   ``access`` bench at sf ran through. Three runs of ``access`` at tt side by side took 578, 636
+   and 935 CPU seconds for 1e-3, 5e-4 and 1e-4, and moved the access time by under 0.4 % and the
+   slow split from 541 to 526 and 511 mV. Fix: ``reltol=5e-4`` in both configurations and
+   ``reltol=1e-4`` in the ``access`` deck. The truncated ``march`` deck at speed 1 stopped at the
+   same 85.5 ns under the default tolerance, and its stop with 5e-4 or 1e-4 was not tried on its
+   own. The planted write-mux fault now aims at the ``column`` bench, which ran through at all
+   five corners and counted 1 or 2 wrong bits.
+
 Planted write-mux fault not caught
    The first planted fault wires the true bitline of column 1 to the complement data line. In the
    whole sign-off run its access benches at ff, sf and fs counted 16 wrong bits, but those at tt
    and ss stopped with 'timestep too small' at node vdd (41.5 and 46.0 ns), so the fault check saw
    errors instead of a failing row. The fault stays in as a listed miss on ``signoff/pending``, and
-   a second fault, the read selects decoded from the wrong polarity of CSEL, was added beside it.
+   a second fault, the read selects decoded from the wrong polarity of CSEL, was added beside it. Both column faults now aim at the row ``column_function``, whose ``column`` bench counted 1 or 2
+   wrong bits under the write-mux fault and 5 under the read-select fault at every corner, with no
+   stop (``signoff sim`` on patched copies).
 
 ``rshunt`` hid the sleep current
    ``rshunt=1e9`` puts 1 nS from every node to ground, and so about 1 nA on every node near VDD. A
@@ -163,6 +226,17 @@ A Q bit that never moved voided the run
    instead of counting an error. Fix: the crossing time is taken from the saved vector and is
    about 1 s when the bit never moves, so the access time fails and the read is counted wrong.
 
+VDDP detector
+-------------
+
+Detector bench stopped on a 2 µs ramp
+   ``detector`` at fs stopped with 'timestep too small' at node vdd at 3.78 µs, as the trigger
+   snapped on the falling ramp. Fix: ``reltol=1e-4`` in that deck and a 4 µs ramp.
+
+Detector trips moved by the ramp
+   With a 2 µs ramp, doubling the ramp time moved the falling trip at ss by 5.1 mV. Fix: a 4 µs
+   ramp, which an 8 µs ramp moves by at most 3.4 mV.
+
 Sequencer
 ---------
 
@@ -172,6 +246,33 @@ Capture enable too slow at ss after a collapsed wake
    AND gate that drove all sixteen capture muxes was too slow for them, so the address and data
    flops kept their old values while BUSY was set. Fix: a kit buf_4 drives the capture enable, and
    BUSY takes the same buffered enable. The same run then gave 12.77 ns and retained 1.
+
+Wake-up stretch at ss (F5)
+   The wake-up from a collapsed VDDP missed the 10 ns stretch at ss, 11.77 ns on the schematic.
+   Three attempts were made, each a ``wake`` run at ss through ``signoff sim`` on a copy of the
+   project.
+
+   Attempt 1 let the set term of the wake cycle reach ACTIVE beside its latch, ended ACTIVE as
+   soon as DONE was seen, and let the latch's set term raise READY. On the schematic with the
+   default tolerance it gave 10.53 ns. On the extracted array with ``reltol=5e-4`` and the
+   replica word line at 28 fF it gave 11.23 ns, where a hand run of the deck gave this timeline
+   after SLEEP fell: HDR 0.28 ns, VDDP at 90 % 1.39 ns, PWR_OK 1.53 ns, RWLEN 2.51 ns, DONE 3.49
+   ns, RWLEN low 4.30 ns, RWL low 4.74 ns, PRE_N low 5.67 ns, DONE low 6.46 ns, READY 7.04 ns,
+   CLK 8.40 ns, SAE 10.59 ns and Q 11.23 ns.
+
+   Attempt 2 added a release of precharge at the end of the wake cycle without waiting for RWLOFF,
+   because every array word line is still clamped then and precharge meets only the replica
+   cells. On the extracted array it gave 10.58 ns at ss, with every wake row met at ss, ff, sf and
+   fs (5.33, 8.43 and 8.80 ns at ff, sf and fs). The run at tt did not finish within 30 minutes on
+   the loaded machine. This design is kept.
+
+   Attempt 3 added twice the width to the RWLOFF detector at the same ratio and stronger gates for
+   ACTIVE, RWLEN and the precharge release. Its run at ss did not finish within 30 minutes on the
+   loaded machine, so it gave no figure and is not kept.
+
+   The row stays missed at ss. The first CLK edge of the bench comes about 1.37 ns after READY at
+   the pins, because its source is delayed 1 ns after READY and then passes the bench's RC and
+   kit buffer, and the read itself takes about 2.8 ns at ss.
 
 Kit Verilog models rejected by Icarus
    'ifnone with an edge-sensitive path'. Fix: the build writes a copy of the models without the
