@@ -175,3 +175,49 @@ def test_no_n_plus_fails(tmp_path):
 def test_n_plus_without_tie_fails(tmp_path):
     result, figures = run(draw(tmp_path, near_n_plus()))
     assert result.returncode != 0 and not figures
+
+
+# port labels against the judged netlist
+def labelled(folder, names):
+    layout = db.Layout()
+    layout.dbu = 0.001
+    top = layout.create_cell("array")
+    for layer, (left, bottom, right, upper) in TIE + near_n_plus():
+        top.shapes(layout.layer(*layer)).insert(db.DBox(left, bottom, right, upper))
+    pins = layout.layer(8, 25)
+    for index, name in enumerate(names):
+        top.shapes(pins).insert(db.DText(name, 0.1 * index, 0.5))
+    path = os.path.join(str(folder), "labelled.gds")
+    layout.write(path)
+    return path
+
+
+def netlist(folder, ports):
+    path = os.path.join(str(folder), "array.spice")
+    with open(path, "w") as handle:
+        handle.write("* extracted\n.subckt array " + " ".join(ports[:2]) + "\n+ " + " ".join(ports[2:]) + "\nX0 a b c d sg13_lv_nmos w=1u l=1u\n.ends\n")
+    return path
+
+
+def test_ports_match_netlist(tmp_path):
+    names = ["BL0", "BLB0", "WL0", "VDDA", "VSS"]
+    result, figures = run(labelled(tmp_path, names), "--netlist", netlist(tmp_path, names))
+    assert result.returncode == 0, result.stderr
+    assert "5 port labels match" in result.stdout
+
+
+def test_missing_port_label_fails(tmp_path):
+    path = labelled(tmp_path, ["BL0", "BLB0", "WL0", "VDDA"])
+    result, figures = run(path, "--netlist", netlist(tmp_path, ["BL0", "BLB0", "WL0", "VDDA", "VSS"]))
+    assert result.returncode != 0
+    assert "VSS" in result.stderr
+    assert not figures
+
+
+def test_netlist_without_the_cell_fails(tmp_path):
+    path = os.path.join(str(tmp_path), "other.spice")
+    with open(path, "w") as handle:
+        handle.write(".subckt other A B\n.ends\n")
+    result, figures = run(labelled(tmp_path, ["A", "B"]), "--netlist", path)
+    assert result.returncode != 0
+    assert not figures

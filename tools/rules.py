@@ -10,6 +10,7 @@ ACTIV, PSD, NWELL = (1, 0), (14, 0), (31, 0)
 # the kit's deck also takes nSD:block out of N+ and PWell:block out of the p-well
 NSD_BLOCK, PWELL_BLOCK = (7, 21), (46, 21)
 
+PIN_DATATYPE = 25
 CIRCLE_POINTS = 256
 
 # (rule, layer, space, wider than, run above), all in um
@@ -113,15 +114,59 @@ def wide_space(layout, top):
     return counts, wide_areas
 
 
+def port_labels(layout, top):
+    """Names of the text labels on the metal pin layers of the top cell."""
+    names = set()
+    for layer_index in layout.layer_indexes():
+        info = layout.get_info(layer_index)
+        if info.datatype != PIN_DATATYPE:
+            continue
+        for shape in top.shapes(layer_index).each():
+            if shape.is_text():
+                names.add(shape.text_string)
+    return names
+
+
+def netlist_ports(path, cell_name):
+    """Ports of the subcircuit cell_name in a SPICE netlist, with continuation lines joined."""
+    try:
+        text = open(path).read()
+    except OSError as error:
+        raise RuleError(f"cannot read {path}: {error}")
+    lines = []
+    for line in text.splitlines():
+        if line.startswith("+") and lines:
+            lines[-1] += " " + line[1:]
+        else:
+            lines.append(line)
+    for line in lines:
+        words = line.split()
+        if len(words) >= 2 and words[0].lower() == ".subckt" and words[1].lower() == cell_name.lower():
+            return {word for word in words[2:] if "=" not in word}
+    raise RuleError(f"{path} has no subcircuit {cell_name}")
+
+
+def check_ports(layout, top, netlist):
+    """Fail unless the layout's port labels are exactly the ports of the netlist that is judged."""
+    labels, ports = port_labels(layout, top), netlist_ports(netlist, top.name)
+    if labels != ports:
+        missing, extra = sorted(ports - labels), sorted(labels - ports)
+        raise RuleError(f"port labels differ from {netlist}: missing {missing[:5]}, extra {extra[:5]}")
+    print(f"rules: {len(labels)} port labels match the ports of {top.name} in {netlist}")
+
+
 def main():
     parser = argparse.ArgumentParser(description=__doc__)
     parser.add_argument("gds")
     parser.add_argument("--cell", default=None)
+    parser.add_argument("--netlist", default=None, help="netlist whose subcircuit must have the layout's ports")
     arguments = parser.parse_args()
 
     try:
         print(f"rules: reading {arguments.gds}")
         layout, top = load(arguments.gds, arguments.cell)
+        if arguments.netlist:
+            check_ports(layout, top, arguments.netlist)
         print(f"rules: cell {top.name}, LU.b tie distance")
         distance = latchup_distance(layout, top)
         print("rules: wide-metal spacing")
