@@ -240,9 +240,9 @@ it, so those runs would repeat the wm runs at ff and ss. The table gives the fig
 (``signoff sim signoff/fusarow.toml wm --corner ss`` and ``--corner ff``, schematic, two
 samples each).
 
-The wake, sleep, power and march benches were not run at the crossings. None of them is the
-shortest bench of a block, and the blocks that they exercise are covered by the access,
-column and detector benches above. The access bench ran without mismatch, so the project's
+The wake, sleep, power and march benches were not run at the crossings, because none of them is
+the shortest bench of a block. The header's VDDP ramp, the sleep entry and the wake-up
+handshake were therefore not run at any crossing. The access bench ran without mismatch, so the project's
 row ``function_mismatch`` is not judged at any crossing.
 
 The cell margins were not run at 1.32 V at ff_wcs, since their rows hold them at 1.08 V.
