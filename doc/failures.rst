@@ -124,6 +124,13 @@ Fast WL-to-SAE delay too long for a useful slow split
    speed arms. That gave 0.24 ns fast at tt, but a ratio of 2.24 until the load on the second
    replica word line was trimmed from 40 fF to 20 fF (2.07 at tt, 2.06 at ss).
 
+SPEED ratio below 1.8 on the extracted array
+   In the ``.ci/run`` of commit 207e44e the ``access`` bench gave a WL-to-SAE ratio of 1.79 at fs
+   and 1.80 at ff (row ``wl_sae_ratio``, 1.8 to 2.2). The replica word line had grown from 8 to
+   28 fF to follow the extracted word lines, which lengthens the fast delay, while section two
+   starts from its own driver and kept its delay. Fix: the load on the second replica word line
+   from 20 to 32 fF. ``signoff sim`` of ``access`` at fs then gave 1.87, and at sf 2.05, with every access row met at both corners.
+
 Simulation
 ----------
 

@@ -73,8 +73,8 @@ XSB SPD SPDB VDDP VDD VSS replica_inv
 * start section two through two stages, as the SAE path has two
 XN2 DET1 SPD RWL2N VDDP VDD VSS replica_nand2
 XI2 RWL2N RWL2 VDDP VDD VSS replica_inv wn=1.0u wp=2.4u
-* load trimmed so that the slow WL-to-SAE delay is twice the fast one at tt and ss
-CW2 RWL2 VSS 20f
+* load trimmed so that the slow WL-to-SAE delay is about twice the fast one on the extracted array
+CW2 RWL2 VSS 32f
 XS2 RWL2 PRE_N RBL2 DET2 VDDP VDDA VDD VSS replica_section
 
 * arm the detector of the selected speed on reads only; static during an access
