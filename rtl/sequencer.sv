@@ -132,8 +132,8 @@ module sequencer (
 
   // Shorten the wake cycle
   // The set and end terms reach ACTIVE and READY directly, ahead of the latches that hold them.
-  // DONE ends the replica-only cycle at once, and the latch reset follows more than 1 ns before
-  // DONE falls again, so the cycle cannot restart.
+  // DONE ends the replica-only cycle at once. WAKE_DONE resets the cycle's latch and also gates the
+  // release of precharge, so the latch is reset before DONE can fall and the cycle cannot restart.
   assign wake_set = wake_start;
   assign wake_run = wake_busy & ~done_i;
 
