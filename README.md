@@ -8,9 +8,10 @@ routes the replica through a second, identical section to double the bitline spl
 safer read. A PMOS header switches the periphery off in sleep while the array stays on VDDA, and
 always-on clamps hold every word line low.
 
-Every block is a transistor-level SPICE subcircuit on the kit's devices. The sequencer is
-SystemVerilog, synthesised onto sg13g2_stdcell at build time and simulated as transistors in every
-macro bench.
+Every block is a transistor-level SPICE subcircuit on the kit's devices. The 16 x 16 bitcell array
+is also drawn from the kit's PCells, and every macro bench simulates its extracted layout
+(capacitance only) in place of its schematic. The sequencer is SystemVerilog, synthesised onto
+sg13g2_stdcell at build time and simulated as transistors in every macro bench.
 
 ```
   CLK EN WE SPEED A[4:0] D[7:0] SLEEP RST_N                       READY
@@ -26,6 +27,7 @@ macro bench.
      | WL[15:0]             +---+------------+
   +--v---------------------+    |
   | array 16 x 16 (VDDA)   |    |
+  | drawn, layout/array.py |    |
   +--+---------------------+    |
      | BL/BLB x16               |
   +--v---------------------+    |
@@ -40,99 +42,156 @@ macro bench.
 
 ## Results
 
-All figures below come from one `signoff run signoff/fusarow.toml`, the one that `.ci/run`
-made on a clean clone of this tree, on the schematic (kit devices, estimated wire loads), at the
-corners of the specification: tt (1.2 V, 27 °C), ss (1.08 V, -40 °C), ff (1.32 V, 85 °C), sf
-(1.08 V, -40 °C) and fs (1.08 V, 85 °C). No block is drawn yet, so no figure is from an extracted
-layout, although the access rows ask for the extracted array. Each figure is the worst over the corners that the row names.
+The figures below come from one `.ci/run` on a clean clone of commit 207e44e, with `../shared`
+beside it and an empty HOME, on eight cores. Every macro bench in it simulates the array as its
+extracted layout (capacitance only) and every other block as its schematic, with the kit's
+devices and estimated wire loads. signoff labels such a row "on the schematic", because the
+periphery has no layout. The cell margin rows run the halfcell schematic, as the specification
+asks. That run had not ended when this page was last written, so the march figures and the fault check of the macro configuration are not given here (see the note under Benches).
+
+### Specification rows
 
 | Row | Limit | Figure | Where | Bench | Status |
 |---|---|---|---|---|---|
-| access_fast | at most 5 ns | 2.79 ns | ss | access | met, schematic |
-| access_slow | at most 10 ns | 3.20 ns | ss | access | met, schematic |
-| split_slow | at least 120 mV | 675 mV | sf | access | met, schematic |
-| function_corners | 0 errors | 0 | every corner | access | met, schematic |
-| function_typical | 0 errors | 0 | tt, both speeds | march | met, schematic |
+| access_fast | at most 5 ns | 2.92 ns | ss | access | met, extracted array |
+| access_slow | at most 10 ns | 3.38 ns | ss | access | met, extracted array |
+| split_slow | at least 120 mV | 303 mV | ss | access | met, extracted array |
+| function_corners | 0 errors | 0 | every corner | access | met, extracted array |
+| function_typical | 0 errors | not yet printed | tt, both speeds | march | both runs still running 44 and 33 minutes in, not judged here |
 | rsnm_4sigma | at least 40 mV | 57.9 mV | ff, sample 2 | snm | met, schematic with mismatch |
-| wm_4sigma | at least 100 mV | 313.5 mV | ss, sample 1 | wm | met, schematic with mismatch |
-| wake | at most 20 ns | 11.77 ns | ss | wake | met, schematic |
-| retention | 1 | 1 | every corner | wake | met, schematic |
-| sleep_current | at most 2 uA | 1.50 uA | ff | sleep | met, schematic |
-| supply_current | at most 400 uA | 211 uA | tt | power | met, schematic |
+| wm_4sigma | at least 100 mV | 309.6 mV | ss, sample 1 | wm | met, schematic with mismatch |
+| wake | at most 20 ns | 10.58 ns | ss | wake | met, extracted array |
+| retention | 1 | 1 | every corner | wake | met, extracted array |
+| sleep_current | at most 2 uA | 1.569 uA | ff | sleep | met, extracted array |
+| supply_current | at most 400 uA | 236 uA | tt | power | met, extracted array |
 | model_agreement | at most 15 % | none | | model | not built, pending |
 | logic_bench, logic_reset | 0 | none | | seq_tb | not built, pending |
 | flow_violations, flow_setup, flow_hold | 0, 0 ns, 0 ns | none | | seq_flow | not built, pending |
-| wake_stretch (stretch) | at most 10 ns | 11.77 ns | ss | wake | missed at ss, met at tt, ff, sf and fs |
+| wake_stretch (stretch) | at most 10 ns | 10.58 ns | ss | wake | missed at ss, met at tt, ff, sf and fs |
 | rsnm_6sigma (stretch) | at least 0 mV | 28.9 mV | ff, sample 2 | snm | met, schematic with mismatch |
+| array_function (array) | 0 errors | 0 | every corner | array_rw | met, extracted array |
 
-The configuration also holds rows of its own, for the findings of the design review
-(`doc/design_review.rst`). They come from the same run, on the schematic.
+The array configuration's own rows lub_tie_distance and wide_metal_spacing gave no figure in
+this run, because signoff refused a command bench that did not read the netlist it judges. The
+rule script now checks the layout's port labels against that netlist. After that change,
+`signoff sim signoff/array.toml rules` gave 8.017 µm (at most 20 µm) and 0 violations. The kit's
+DRC deck found no error and LVS matched 1536 devices and 50 ports.
+
+### Rows of the design review
+
+These rows are the project's own (`doc/design_review.rst`).
 
 | Row | Limit | Figure | Where | Bench | Status |
 |---|---|---|---|---|---|
-| wl_sae_ratio | 1.8 to 2.2 | 1.89 to 2.13 | fs, sf | access | met, schematic |
-| precharge_after_wl | at least 0 ns | 0.45 ns | ff | access | met, schematic |
-| precharge_after_sae | at least 0 ns | 0.11 ns | ff | access | met, schematic |
-| split_gain | at least 1.3 | 1.92 | ff | access | met, schematic |
-| sleep_during_read | 0 errors | 0 | every corner | wake | met, schematic |
-| wake_cycle | 1 | 1 | every corner | wake | met, schematic |
-| ready_order | 1 | 1 | every corner | wake | met, schematic |
-| first_read | 0 errors | 0 | every corner | wake | met, schematic |
+| wl_sae_ratio | 1.8 to 2.2 | 1.79 to 1.97 | fs, sf | access | missed at fs in this run; after the second replica word line went from 20 to 32 fF, `signoff sim` gave 1.87 at fs and 2.05 at sf (extracted array) |
+| precharge_after_wl | at least 0 ns | 0.57 ns | ff | access | met, extracted array |
+| precharge_after_sae | at least 0 ns | 0.16 ns | ff | access | met, extracted array |
+| split_gain | at least 1.3 | 1.38 | ss | access | met, extracted array |
+| sleep_during_read | 0 errors | 0 | every corner | wake | met, extracted array |
+| wake_cycle | 1 | 1 | every corner | wake | met, extracted array |
+| ready_order | 1 | 1 | every corner | wake | met, extracted array |
+| first_read | 0 errors | 0 | every corner | wake | met, extracted array |
+| detector_rise | 0.5 to 0.8 of VDD | 0.563 to 0.612 | fs, sf | detector | met, schematic |
+| detector_rise_cold | at least 0.575 of VDD | 0.604 | ss | detector | met, schematic |
+| detector_rise_margin | at least 50 mV | 80.8 mV | sf | detector | met, schematic |
+| detector_hysteresis | at least 100 mV | 323 mV | fs | detector | met, schematic |
+| column_function | 0 errors | 0 | every corner | column | met, schematic |
+| function_mismatch | 0 errors | 0 | ss and sf, 2 samples each | access | met, extracted array with mismatch |
+| lub_tie_distance (array) | at most 20 µm | 8.017 µm | | rules | met after the change above (`signoff sim`) |
+| wide_metal_spacing (array) | 0 | 0 | | rules | met after the change above (`signoff sim`) |
 
-The access bench also prints figures that no row locks. At every corner both splits are printed,
-and the bench adds one error unless the slow split is at least 1.3 times the fast one.
+### Access at each corner
 
-| Corner | t_fast_ns | t_slow_ns | split_fast_mv | split_slow_mv | wl_sae_ratio | pre_after_wl_ns | pre_after_sae_ns |
-|---|---|---|---|---|---|---|---|
-| tt | 1.64 | 1.94 | 436 | 931 | 1.97 | 0.61 | 0.14 |
-| ss | 2.79 | 3.20 | 356 | 827 | 2.07 | 0.93 | 0.21 |
-| ff | 1.15 | 1.37 | 466 | 896 | 1.90 | 0.45 | 0.11 |
-| sf | 2.15 | 2.48 | 328 | 675 | 2.13 | 0.75 | 0.18 |
-| fs | 2.17 | 2.50 | 465 | 923 | 1.89 | 0.80 | 0.20 |
+The access bench reads the farthest cell at both speeds, writes, checks that Q holds, and reads
+again. It adds one error unless the slow split is at least 1.3 times the fast one.
 
-The last two columns give the time from the fall of the far word line and of SAE to precharge
-turning on, the worse of the two speeds. The
-wake bench reports the worse of a wake after 1 us of sleep and a wake from a VDDP that a bench
-switch discharged during the second sleep (ss: 10.93 and 11.77 ns; tt 7.82, ff 5.90, sf 9.39
-and fs 9.84 ns, each the collapsed case). In sleep at ff, VDDP settles
-at 0.178 V and drifts by -0.03 mV/us over the last 2 us of the 20 us run.
+| Corner | t_fast_ns | t_slow_ns | split_fast_mv | split_slow_mv | wl_sae_ratio | split_gain | pre_after_wl_ns | pre_after_sae_ns | errors |
+|---|---|---|---|---|---|---|---|---|---|
+| tt | 1.77 | 2.07 | 269 | 512 | 1.85 | 1.90 | 0.78 | 0.21 | 0 |
+| ss | 2.92 | 3.38 | 220 | 303 | 1.91 | 1.38 | 1.19 | 0.31 | 0 |
+| ff | 1.22 | 1.44 | 281 | 579 | 1.80 | 2.06 | 0.57 | 0.16 | 0 |
+| sf | 2.22 | 2.61 | 204 | 308 | 1.97 | 1.51 | 0.95 | 0.26 | 0 |
+| fs | 2.28 | 2.66 | 275 | 608 | 1.79 | 2.21 | 1.02 | 0.29 | 0 |
 
-The wake-up from a collapsed VDDP at ss runs as below. The times come from the `wake` deck that
-`signoff sim` wrote at ss, run by hand with more nodes saved, on the schematic. Each handshake
-step of the sequencer takes 1.1 to 1.3 ns of kit gates at ss and -40 °C, which is why the
-wake_stretch row is missed.
+The extracted bitlines are about three times the schematic's estimate, so the splits are smaller
+than on the schematic (fast split at sf 328 mV there) and the fast access at ss grew from 2.79
+to 2.92 ns.
 
-| Event | Time after SLEEP falls |
-|---|---|
-| HDR falls, header on | 0.41 ns |
-| VDDP reaches 90 % | 1.45 ns |
-| PWR_OK rises | 1.63 ns |
-| RWLEN rises, replica-only cycle | 2.80 ns |
-| DONE rises | 3.60 ns |
-| RWLEN falls | 4.86 ns |
-| PRE_N falls, precharge on | 6.07 ns |
-| DONE falls | 6.71 ns |
-| READY rises | 7.79 ns |
-| First CLK edge, 1 ns after READY at the bench source | 9.16 ns |
-| WLEN rises | 10.29 ns |
-| SAE rises | 11.14 ns |
-| Q settles | 11.76 ns |
+With the kit's mismatch on every transistor (row function_mismatch), the four runs read every bit
+correctly.
 
-The bitcell uses a 0.15/0.18 um pass gate, a 0.30/0.13 um pull-down and a 0.15/0.45 um pull-up.
-Its margin benches hold 500 cells for each storage state, aged by 30 mV on the devices that the
-stored data holds on, with the kit's mismatch on every device.
+| Run | t_fast_ns | split_fast_mv | split_slow_mv | errors |
+|---|---|---|---|---|
+| ss, sample 1 | 2.91 | 204 | 274 | 0 |
+| ss, sample 2 | 2.94 | 239 | 332 | 0 |
+| sf, sample 1 | 2.23 | 189 | 301 | 0 |
+| sf, sample 2 | 2.28 | 225 | 325 | 0 |
+
+### Cell margins
+
+The margin benches hold 500 cells for each storage state at 1.08 V, aged by 30 mV on the devices
+that the stored data holds on, with the kit's mismatch on every device. The bitcell uses a
+0.15/0.18 µm pass gate, a 0.30/0.13 µm pull-down and a 0.15/0.45 µm pull-up.
 
 | Corner | rsnm_m4s_mv (samples 1, 2) | rsnm_m6s_mv | wm_m4s_mv |
 |---|---|---|---|
-| tt | 120.9, 115.1 | 95.2, 86.6 | 410.2, 411.0 |
-| ss | 168.4, 164.0 | 142.3, 135.8 | 313.5, 314.2 |
-| ff | 64.7, 57.9 | 39.0, 28.9 | 497.1, 498.2 |
-| sf | 161.4, 156.3 | 135.1, 127.6 | 322.7, 323.7 |
-| fs | 76.5, 70.0 | 51.1, 41.5 | 490.2, 490.9 |
+| tt | 120.9, 115.1 | 95.2, 86.6 | 407.3, 408.2 |
+| ss | 168.4, 164.0 | 142.3, 135.8 | 309.6, 310.2 |
+| ff | 64.7, 57.9 | 39.0, 28.9 | 494.7, 495.7 |
+| sf | 161.4, 156.3 | 135.1, 127.6 | 320.2, 321.1 |
+| fs | 76.5, 70.0 | 51.1, 41.5 | 487.5, 488.5 |
+
+### Sleep and wake-up
+
+The wake bench reports the worse of a wake after 1 µs of sleep and a wake from a VDDP that a
+bench switch discharged during the second sleep. Retention is judged on all 256 storage nodes
+and on the first reads after each wake.
+
+| Corner | t_wake_ns | after 1 µs of sleep | from a collapsed VDDP | retained |
+|---|---|---|---|---|
+| tt | 7.06 | 6.40 | 7.06 | 1 |
+| ss | 10.58 | 9.70 | 10.58 | 1 |
+| ff | 5.33 | 4.87 | 5.33 | 1 |
+| sf | 8.43 | 7.75 | 8.43 | 1 |
+| fs | 8.80 | 7.97 | 8.80 | 1 |
+
+The wake_stretch row is missed at ss after three recorded attempts (`doc/failures.rst`). The
+sleep bench at ff sleeps twice and reports the larger settled current: 1.503 µA with Q all ones
+after a read, 1.569 µA with Q all zeros after a write of ones. VDDP settles at 0.178 V and
+drifts by 0.047 mV/µs over the last 2 µs of each 20 µs sleep.
 
 What is not built yet is listed with its reason in `signoff/pending`, which `signoff run` prints:
-the real-number model, the logic bench and the flow of the sequencer, and the array's layout with
-its faults and rule measurements.
+the real-number model, the logic bench and the flow of the sequencer, and the model and logic
+faults.
+
+
+## The drawn array
+
+`layout/array.py` places the six PCell transistors of one bitcell at the schematic's sizes, wires
+them by hand-placed shapes and steps the cell over 16 rows and 16 columns, with a tie column at
+both edges and after column 7. The cell is 1.85 by 4.0 µm and is symmetric under a 180° turn
+about its centre, so q and qb see the same wiring. Neighbouring cells are mirrored about their
+shared edges and share their supply contacts. BL and BLB run vertically on Metal2 and each word
+line horizontally on Metal3, strapped to both pass-gate polys of every cell. Every port is
+labelled on metal in the top cell.
+
+![Drawn array](doc/array_layout.png)
+
+The figures below come from `signoff extract signoff/array.toml array` (Magic, capacitance
+only), summed over the capacitors of each net, with coupling counted in full.
+
+| Figure | Extracted | Estimate on the schematic |
+|---|---|---|
+| Bitline BL15 | 16.26 fF | 5 fF |
+| Bitline BLB15, beside a tie column | 14.98 fF | 5 fF |
+| Word line WL15 | 20.44 fF (20.26 to 20.44 fF over all rows) | 8 fF |
+| Storage nodes q and qb of cell r15c15 | 0.949 and 0.954 fF (0.5 %) | |
+| Worst q and qb difference over the 256 cells | 0.52 % | |
+| Array area (`array.area_um2`) | 2308.3 µm² (35.60 x 64.84 µm) | |
+
+About a third of a bitline's wire is coupling to the line of the mirrored neighbour column. The
+replica bitline carries 19 fF and the replica word line 28 fF, so that both follow the extracted
+array (see `doc/failures.rst`).
 
 ## Using the macro
 
@@ -168,64 +227,85 @@ periphery, and READY rises.
 
 ## Building and checking
 
-You need the tools of the machine: ngspice 45, Yosys with read_slang, Icarus Verilog, GNU make,
-Python 3 with pytest, the IHP SG13G2 kit under `$PDK_ROOT`, and `signoff`, the project's sign-off
-tool. Only a last line of `SIGNOFF PASS` from `signoff run` is a sign-off. `SIGNOFF OPEN` means
-that everything that failed is on `signoff/pending`.
+You need the tools of the machine: ngspice 45, Yosys with read_slang, Icarus Verilog, KLayout with
+its Python module, Magic and Netgen, GNU make, Python 3 with pytest, the IHP SG13G2 kit under
+`$PDK_ROOT`, and `signoff`, the project's sign-off tool. Only a last line of `SIGNOFF PASS` from
+`signoff run` is a sign-off. `SIGNOFF OPEN` means that everything that failed is on
+`signoff/pending`.
 
 | Command | What it does |
 |---|---|
-| `make` | Synthesises the sequencer and writes its SPICE view into `build/rtl`, and types out the array and the macro benches |
+| `make` | Synthesises the sequencer and writes its SPICE view into `build/rtl`, draws the array into `build/layout/array.gds`, and types out the array schematic and the benches |
 | `make sim` | Runs the march at typical through `signoff sim`, once per speed, and prints its figures |
-| `make test` | The unit tests, the sequencer's Icarus smoke bench on the RTL and on the netlist, then `signoff run` on `signoff/fusarow.toml` |
+| `make test` | The unit tests, the sequencer's Icarus smoke bench on the RTL and on the netlist, then `signoff run` on `signoff/array.toml` and on `signoff/fusarow.toml` |
+| `make doc/array_layout.png` | Redraws the array and its plot |
 
-`.ci/run` installs pytest and calls `make all` and `make test`.
+`.ci/run` installs the Debian and Python packages that the checks use when they are missing,
+checks the tools of the image, calls `make all` and `make test`, and prints its wall and CPU time.
 
 ## Benches
 
 Every macro bench drives the pins through kit buffers from sources with 100 ps edges, feeds each
 supply pin through 1 ohm, and loads each Q pin with a kit buffer input and 20 fF. The macro
-benches are typed out by `scripts/gen_benches.py`. The wake bench delays copies of READY in XSPICE
-buffers, so that its first CLK edge comes 1 ns after READY, the least that the timing rules
-allow, and its collapsed case uses a bench switch of 100 ohm on VDDP during the second sleep.
+benches are typed out by `scripts/gen_benches.py` and start from the array contents of
+`benches/array_contents.inc`. The wake bench delays copies of READY in XSPICE buffers, so that
+its first CLK edge comes 1 ns after READY at its source (about 1.37 ns at the pins at ss), and
+its collapsed case uses a bench switch of 100 ohm on VDDP during the second sleep. Every bench
+runs with Gear integration, KLU and `reltol=5e-4`, and the access bench with `reltol=1e-4`
+(`doc/failures.rst`).
 
 | Bench | Figures | Corners | CPU time of one run |
 |---|---|---|---|
-| access | t_fast_ns, t_slow_ns, split_slow_mv, errors, split_gain, wl_sae_ratio and the precharge gaps | all five | 140 to 210 s |
-| march | errors, over 32 writes, 32 reads and 4 writes and reads of the inverse | tt, once per speed | about 1360 s |
-| snm | rsnm_m4s_mv, rsnm_m6s_mv, distributions | all five, two samples | 23 to 30 s |
-| wm | wm_m4s_mv, distributions | all five, two samples | 95 to 143 s |
-| wake | t_wake_ns, retained, sleep_read_errors, first_read_errors, ready_order, wake_cycle | all five | 470 to 610 s |
-| sleep | i_sleep_ua, settled VDDP and its drift | ff | about 210 s |
-| power | i_supply_ua | tt | about 200 s |
-| column | errors, split, SAE to Q (design bench of the column path, no row) | run by hand | about 18 s |
+| access | t_fast_ns, t_slow_ns, split_slow_mv, errors, split_gain, wl_sae_ratio and the precharge gaps | all five, and ss and sf with two mismatch samples | 1374 to 1556 s (CI) |
+| march | errors, over 32 writes, 32 reads and 4 writes and reads of the inverse | tt, once per speed | over 41 CPU minutes (CI, still running); about 1360 s on the schematic |
+| snm | rsnm_m4s_mv, rsnm_m6s_mv, distributions | all five, two samples | 23 to 30 s (schematic, before this landing) |
+| wm | wm_m4s_mv, distributions | all five, two samples | 300 to 393 s (by hand) |
+| wake | t_wake_ns, retained, sleep_read_errors, first_read_errors, ready_order, wake_cycle | all five | 1286 to 1499 s (CI) |
+| sleep | i_sleep_ua in two held states, settled VDDP and its drift | ff | 972 s (CI) |
+| power | i_supply_ua | tt | 664 s (CI) |
+| column | errors, split, SAE to Q, Q held through writes | all five | 18 to 30 s (by hand) |
+| detector | rising and falling trip of PWR_OK, hysteresis, margin over the isolation gates | all five | 4 to 5 s (by hand) |
+| array_rw | errors, reads, smallest split at SAE | all five (array configuration) | 1013 to 1398 s (by hand) |
+| rules | largest LU.b tie distance, wide-metal spacing violations | one, repeated at each corner by signoff | under 10 s |
 
-The CPU times are the user time of `signoff sim` runs of the same decks, taken with
-`/usr/bin/time` while the design was built, not by the sign-off run. In the `.ci/run` of this
-tree on eight cores, the spec check took 2185 s and the fault check 349 s of wall time, and the
-whole of `.ci/run` 42 minutes. The two march runs, the longest, took 25.6 and 26.8 minutes of
-wall time beside the other runs, under their 45-minute time-out. The CPU time of that whole run
-was not measured.
+The CPU times marked CI are ngspice's own analysis time, printed by `rusage` at the end of each
+run of that `.ci/run`, beside seven other runs on eight cores. Those marked by hand are the user
+time of `signoff sim` runs of the same decks, taken with `/usr/bin/time` on the same loaded
+machine while the design was built. The extracted array makes a macro run about 1.5 times as
+long as on the schematic (access at tt: 578 against 374 CPU seconds, each beside other runs).
+
+The `.ci/run` of commit 207e44e started at 19:18 on eight cores. It built everything, passed
+the unit tests and the Icarus smoke bench, and ran the array configuration in about 22 minutes of
+wall time, of which its spec check took 1298 s, mostly the five `array_rw` runs. That
+configuration ended in SIGNOFF FAIL only because signoff refused the `rules` bench, which is
+mended in a later commit. The macro configuration started at about 19:40. At 20:54 every run
+but the two march runs had ended, and those were at 41 and 30 CPU minutes. The whole run had not
+ended when this page was written, so its wall and CPU time are not recorded. It already exceeds
+the plan's budget of 60 minutes of wall time on eight cores, because the extracted array and the
+tighter tolerance make every macro run longer. The machine also ran other simulations beside it
+during its first hour.
 
 ## Planted faults
 
-Each fault is a patch under `tests/faults/` that `signoff run` applies to a copy of the project,
-and each must turn the row function_corners from met to missed.
+Each fault is a patch under `tests/faults/` that `signoff run` applies to a copy of the project.
 
-| Fault | Slip | Status |
-|---|---|---|
-| colio_read_select_slip | the read selects of the column pairs are decoded from the wrong polarity of CSEL | caught by the fault check of the whole sign-off run |
-| colio_write_mux_slip | the true bitline of column 1 is wired to the complement data line | a listed miss: at tt and ss the patched access bench stops with 'timestep too small', so the check sees an error, not a miss; ff, sf and fs counted 16 wrong bits |
+| Fault | Configuration | Slip | Aimed at | Status |
+|---|---|---|---|---|
+| colio_read_select_slip | fusarow | the read selects of the column pairs are decoded from the wrong polarity of CSEL | row column_function | caught by the column bench at every corner in `signoff sim` on a patched copy (5 wrong bits); the fault check of the CI run had not run when this page was written |
+| colio_write_mux_slip | fusarow | the true bitline of column 1 is wired to the complement data line | row column_function | caught by the column bench at every corner in `signoff sim` on a patched copy (1 or 2 wrong bits); the fault check of the CI run had not run when this page was written |
+| array_bitline_via_slip | array | the bitline Via1 is drawn in the q half of the cell only, so no BLB line reaches its pass gates | LVS | caught by LVS in the fault check of the array configuration in the CI run |
 
 ## Files
 
 | Path | Content |
 |---|---|
 | `ip/` | One block a file: bitcell, array (typed out by `scripts/gen_array.py`), rowdec, colio, senseamp, replica, powergate, and the top level |
+| `layout/array.py` | The drawn array, a KLayout script on the kit's PCells |
 | `rtl/sequencer.sv` | The sequencer |
 | `scripts/` | Sequencer build and SPICE view writer, array and bench writers |
-| `benches/` | ngspice decks. `march`, `access`, `wake`, `sleep` and `power` are typed out by `scripts/gen_benches.py`, `snm` and `wm` by `scripts/gen_margin_decks.py` |
+| `benches/` | ngspice decks. `march`, `access`, `wake`, `sleep`, `power` and `array_contents.inc` are typed out by `scripts/gen_benches.py`, `snm` and `wm` by `scripts/gen_margin_decks.py`, `array_rw` by `scripts/gen_array_rw.py` |
 | `tools/margins.py` | SNM and write-margin extraction and statistics |
-| `signoff/` | The configuration, the locked limits and the pending list |
-| `doc/` | The design review table and the design failures |
+| `tools/rules.py` | The project's own measurement of LU.b and the wide-metal spacing rules on a GDS |
+| `signoff/` | The two configurations (`fusarow.toml` of kind models, `array.toml` of kind analog), the locked limits and the pending list |
+| `doc/` | The design review table, the design failures, the crossings and the array's plot |
 | `tests/` | Unit tests, the sequencer smoke bench, test inputs (`tests/cases`) and planted faults (`tests/faults`) |
