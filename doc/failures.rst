@@ -84,6 +84,34 @@ Extracted bitlines three times the estimate
    column block's junctions) and RWL 28 fF (the extracted word-line wire and the gates of the pass
    gates that a row has beyond the replica's six).
 
+Array bench and rule measurement
+--------------------------------
+
+Array bench stepped at 10 ps
+   The first ``array_rw`` deck used ``tran 10p``, which caps the step at 10 ps, and ran past 15
+   CPU minutes at tt before it was stopped. Fix: ``tran 50p ... 0 1n``, as in the macro benches.
+   A run at tt then took 1100 CPU seconds with 0 errors.
+
+Replica in the array bench made its row a schematic row
+   The first ``array_rw`` timed sense enable from the project's replica. The replica is built from
+   halfcells, which have no layout, so signoff judged the row on the schematic even with the
+   extracted array, and counted it as a miss. Fix: sense enable from a PWL source through a kit
+   buffer, 0.8 ns after WLEN. With the replica, that deck had given 0 errors on the schematic at
+   every corner and on the extracted array at tt, ss and ff.
+
+Two wide lines hid each other in the spacing measurement
+   Two wide Metal1 lines 0.20 µm apart gave no violation, because each line was its own wide
+   part and the two-layer check took that as shielding. Fix: a space check of the wide parts
+   alone as well, with the test ``test_two_wide_lines_count_once``. The kit's deck builds its
+   M1.e and Mn.e checks the same way, and whether it has the same gap was not checked.
+
+Rule bench refused by signoff
+   In the ``.ci/run`` of commit 207e44e signoff refused the ``rules`` command bench, first for
+   naming no cell and then because it never read the netlist that it judges, so the rows
+   lub_tie_distance and wide_metal_spacing gave no figure. Fix: ``tools/rules.py`` checks the
+   layout's port labels against that netlist and fails on any difference, with tests.
+   ``signoff sim signoff/array.toml rules`` then gave 8.017 µm and 0 violations.
+
 Column path
 -----------
 
