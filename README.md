@@ -45,9 +45,10 @@ sg13g2_stdcell at build time and simulated as transistors in every macro bench.
 The figures below come from one `.ci/run` on a clean clone of commit 207e44e, with `../shared`
 beside it and an empty HOME, on eight cores. Every macro bench in it simulates the array as its
 extracted layout (capacitance only) and every other block as its schematic, with the kit's
-devices and estimated wire loads. signoff labels such a row "on the schematic", because the
-periphery has no layout. The cell margin rows run the halfcell schematic, as the specification
-asks. That run had not ended when this page was last written, so the march figures and the fault check of the macro configuration are not given here (see the note under Benches).
+devices and estimated wire loads. signoff's report labels these rows "on the schematic". The
+cell margin rows run the halfcell schematic, as the specification asks. That run had not ended
+when this page was last written, so the march figures and the fault check of the macro
+configuration are not given here (see the note under Benches).
 
 ### Specification rows
 
