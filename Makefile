@@ -50,11 +50,14 @@ logic: all
 	  $(BUILD)/rtl/sg13g2_stdcell_functional.v $(BUILD)/rtl/sg13g2_udp.v
 	vvp -n $(BUILD)/rtl/smoke_netlist.vvp
 
-# every configuration, the drawn array first; a failed one fails the target after the rest have run
-CONFIGS := signoff/array.toml signoff/fusarow.toml
-
+# both configurations at once, the array's on three cores; its log follows the macro's
 signoff: all
-	status=0; for config in $(CONFIGS); do signoff run $$config || status=1; done; exit $$status
+	status=0; \
+	( signoff run signoff/array.toml -j 3 > $(BUILD)/signoff-array.log 2>&1 ) & array=$$!; \
+	signoff run signoff/fusarow.toml || status=1; \
+	wait $$array || status=1; \
+	cat $(BUILD)/signoff-array.log; \
+	exit $$status
 
 test: unit logic signoff
 

@@ -238,7 +238,7 @@ its Python module, Magic and Netgen, GNU make, Python 3 with pytest, the IHP SG1
 |---|---|
 | `make` | Synthesises the sequencer and writes its SPICE view into `build/rtl`, draws the array into `build/layout/array.gds`, and types out the array schematic and the benches |
 | `make sim` | Runs the march at typical through `signoff sim`, once per speed, and prints its figures |
-| `make test` | The unit tests, the sequencer's Icarus smoke bench on the RTL and on the netlist, then `signoff run` on `signoff/array.toml` and on `signoff/fusarow.toml` |
+| `make test` | The unit tests, the sequencer's Icarus smoke bench on the RTL and on the netlist, then `signoff run` on `signoff/fusarow.toml` and, at the same time on three cores, on `signoff/array.toml`, whose log follows |
 | `make doc/array_layout.png` | Redraws the array and its plot |
 
 `.ci/run` installs the Debian and Python packages that the checks use when they are missing,
@@ -284,7 +284,8 @@ but the two march runs had ended, and those were at 41 and 30 CPU minutes. The w
 ended when this page was written, so its wall and CPU time are not recorded. It already exceeds
 the plan's budget of 60 minutes of wall time on eight cores, because the extracted array and the
 tighter tolerance make every macro run longer. The machine also ran other simulations beside it
-during its first hour.
+during its first hour. Since that run, both configurations run at the same time, and the march
+bench has a 100-minute time-out, since its run at speed 0 had passed 51 CPU minutes at 21:04.
 
 ## Planted faults
 
