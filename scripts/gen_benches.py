@@ -3,6 +3,8 @@
 import sys
 from pathlib import Path
 
+from gen_array import storage_node as array_node
+
 PERIOD = 10.0      # ns, 100 MHz
 EDGE = 0.1         # ns, source edges
 FIRST_EDGE = 20.0  # ns, after reset and the wake-up cycle
@@ -21,8 +23,8 @@ def column_of(word, bit):
 
 
 def storage_node(word, bit, side="q"):
-    """A storage node as every view of the array names it (see scripts/gen_array.py)."""
-    return f"xdut.xarray.xr{row_of(word)}c{column_of(word, bit)}_{side}"
+    """A storage node of the macro's array, named as every view of the array names it."""
+    return "xdut.xarray." + array_node(row_of(word), column_of(word, bit), side)
 
 
 def array_contents():
