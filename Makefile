@@ -26,7 +26,7 @@ doc/array_layout.png: layout/array.py
 ip/array.sp: scripts/gen_array.py
 	python3 scripts/gen_array.py $@
 
-benches/array_contents.inc benches/march.sp benches/access.sp benches/wake.sp benches/sleep.sp benches/power.sp &: scripts/gen_benches.py
+benches/array_contents.inc benches/march.sp benches/access.sp benches/wake.sp benches/sleep.sp benches/power.sp &: scripts/gen_benches.py scripts/gen_array.py
 	python3 scripts/gen_benches.py benches
 
 benches/array_rw.sp: scripts/gen_array_rw.py
