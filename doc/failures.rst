@@ -92,6 +92,19 @@ Array bench stepped at 10 ps
    CPU minutes at tt before it was stopped. Fix: ``tran 50p ... 0 1n``, as in the macro benches.
    A run at tt then took 1100 CPU seconds with 0 errors.
 
+Array bench over the run time-out in CI
+   In a ``.ci/run`` of commit 09cc853 on eight cores, with both configurations running at once,
+   three of the five ``array_rw`` runs (tt among them) had not ended after signoff's default
+   30 minutes of wall time, so the row array_function had no figure and the array configuration
+   failed. The same runs took 17 to 23 CPU minutes each alone. Fix: the bench has an 80-minute
+   time-out. A shorter sequence was tried first: each other row's column-15 cell written once
+   (neighbouring rows stored inverse), 38 accesses instead of 68. With ``reltol=5e-4`` it stopped
+   with 'timestep too small' at node vdd at ss (52.0 ns, and 133.0 ns with ``rshunt=1e12``), both
+   while sense enable rose in a read, and with ``reltol=1e-4`` it ran at ss with 0 errors in 883
+   CPU seconds (runs by hand of ``signoff sim`` decks). It was dropped, because it writes each
+   other cell of the column one way only and saves about a quarter of the CPU time. The kept
+   sequence writes every cell of the column both ways and ran with 0 errors at every corner.
+
 Replica in the array bench made its row a schematic row
    The first ``array_rw`` timed sense enable from the project's replica. The replica is built from
    halfcells, which have no layout, so signoff judged the row on the schematic even with the
