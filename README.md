@@ -42,23 +42,23 @@ sg13g2_stdcell at build time and simulated as transistors in every macro bench.
 
 ## Results
 
-The figures below come from one `.ci/run` on a clean clone of commit 207e44e, with `../shared`
-beside it and an empty HOME, on eight cores. Every macro bench in it simulates the array as its
-extracted layout (capacitance only) and every other block as its schematic, with the kit's
-devices and estimated wire loads. signoff's report labels these rows "on the schematic". The
-cell margin rows run the halfcell schematic, as the specification asks. That run had not ended
-when this page was last written, so the march figures and the fault check of the macro
-configuration are not given here (see the note under Benches).
+The figures below come from one `.ci/run` on a clean clone of commit e26a42f, with `../shared`
+beside it and an empty HOME, on eight cores. It ended with exit 0: SIGNOFF OPEN for the macro
+(every failing item is on `signoff/pending`) and SIGNOFF PASS for the array. Every macro bench in
+it simulates the array as its extracted layout (capacitance only) and every other block as its
+schematic, with the kit's devices and estimated wire loads outside the array. signoff's report
+labels these rows "on the schematic", because the periphery has no layout. The cell margin rows
+run the halfcell schematic, as the specification asks.
 
 ### Specification rows
 
 | Row | Limit | Figure | Where | Bench | Status |
 |---|---|---|---|---|---|
-| access_fast | at most 5 ns | 2.92 ns | ss | access | met, extracted array |
-| access_slow | at most 10 ns | 3.38 ns | ss | access | met, extracted array |
-| split_slow | at least 120 mV | 303 mV | ss | access | met, extracted array |
+| access_fast | at most 5 ns | 2.90 ns | ss | access | met, extracted array |
+| access_slow | at most 10 ns | 3.45 ns | ss | access | met, extracted array |
+| split_slow | at least 120 mV | 321 mV | sf | access | met, extracted array |
 | function_corners | 0 errors | 0 | every corner | access | met, extracted array |
-| function_typical | 0 errors | not yet printed | tt, both speeds | march | both runs still running 44 and 33 minutes in, not judged here |
+| function_typical | 0 errors | 0 | tt, both speeds (36 reads each) | march | met, extracted array |
 | rsnm_4sigma | at least 40 mV | 57.9 mV | ff, sample 2 | snm | met, schematic with mismatch |
 | wm_4sigma | at least 100 mV | 309.6 mV | ss, sample 1 | wm | met, schematic with mismatch |
 | wake | at most 20 ns | 10.58 ns | ss | wake | met, extracted array |
@@ -68,15 +68,12 @@ configuration are not given here (see the note under Benches).
 | model_agreement | at most 15 % | none | | model | not built, pending |
 | logic_bench, logic_reset | 0 | none | | seq_tb | not built, pending |
 | flow_violations, flow_setup, flow_hold | 0, 0 ns, 0 ns | none | | seq_flow | not built, pending |
-| wake_stretch (stretch) | at most 10 ns | 10.58 ns | ss | wake | missed at ss, met at tt, ff, sf and fs |
+| wake_stretch (stretch) | at most 10 ns | 10.58 ns | ss | wake | missed at ss after three recorded attempts, met at tt, ff, sf and fs |
 | rsnm_6sigma (stretch) | at least 0 mV | 28.9 mV | ff, sample 2 | snm | met, schematic with mismatch |
 | array_function (array) | 0 errors | 0 | every corner | array_rw | met, extracted array |
 
-The array configuration's own rows lub_tie_distance and wide_metal_spacing gave no figure in
-this run, because signoff refused a command bench that did not read the netlist it judges. The
-rule script now checks the layout's port labels against that netlist. After that change,
-`signoff sim signoff/array.toml rules` gave 8.017 µm (at most 20 µm) and 0 violations. The kit's
-DRC deck found no error and LVS matched 1536 devices and 50 ports.
+In the array configuration of the same run the kit's DRC deck found no error, LVS matched 1536
+devices and 50 ports, and the layout fault was caught by LVS.
 
 ### Rows of the design review
 
@@ -84,10 +81,10 @@ These rows are the project's own (`doc/design_review.rst`).
 
 | Row | Limit | Figure | Where | Bench | Status |
 |---|---|---|---|---|---|
-| wl_sae_ratio | 1.8 to 2.2 | 1.79 to 1.97 | fs, sf | access | missed at fs in this run; after the second replica word line went from 20 to 32 fF, `signoff sim` gave 1.87 at fs and 2.05 at sf (extracted array) |
+| wl_sae_ratio | 1.8 to 2.2 | 1.87 to 2.05 | fs, sf | access | met, extracted array |
 | precharge_after_wl | at least 0 ns | 0.57 ns | ff | access | met, extracted array |
 | precharge_after_sae | at least 0 ns | 0.16 ns | ff | access | met, extracted array |
-| split_gain | at least 1.3 | 1.38 | ss | access | met, extracted array |
+| split_gain | at least 1.3 | 1.57 | sf | access | met, extracted array |
 | sleep_during_read | 0 errors | 0 | every corner | wake | met, extracted array |
 | wake_cycle | 1 | 1 | every corner | wake | met, extracted array |
 | ready_order | 1 | 1 | every corner | wake | met, extracted array |
@@ -98,8 +95,8 @@ These rows are the project's own (`doc/design_review.rst`).
 | detector_hysteresis | at least 100 mV | 323 mV | fs | detector | met, schematic |
 | column_function | 0 errors | 0 | every corner | column | met, schematic |
 | function_mismatch | 0 errors | 0 | ss and sf, 2 samples each | access | met, extracted array with mismatch |
-| lub_tie_distance (array) | at most 20 µm | 8.017 µm | | rules | met after the change above (`signoff sim`) |
-| wide_metal_spacing (array) | 0 | 0 | | rules | met after the change above (`signoff sim`) |
+| lub_tie_distance (array) | at most 20 µm | 8.017 µm | | rules | met, drawn array |
+| wide_metal_spacing (array) | 0 | 0 | | rules | met, drawn array |
 
 ### Access at each corner
 
@@ -108,25 +105,26 @@ again. It adds one error unless the slow split is at least 1.3 times the fast on
 
 | Corner | t_fast_ns | t_slow_ns | split_fast_mv | split_slow_mv | wl_sae_ratio | split_gain | pre_after_wl_ns | pre_after_sae_ns | errors |
 |---|---|---|---|---|---|---|---|---|---|
-| tt | 1.77 | 2.07 | 269 | 512 | 1.85 | 1.90 | 0.78 | 0.21 | 0 |
-| ss | 2.92 | 3.38 | 220 | 303 | 1.91 | 1.38 | 1.19 | 0.31 | 0 |
-| ff | 1.22 | 1.44 | 281 | 579 | 1.80 | 2.06 | 0.57 | 0.16 | 0 |
-| sf | 2.22 | 2.61 | 204 | 308 | 1.97 | 1.51 | 0.95 | 0.26 | 0 |
-| fs | 2.28 | 2.66 | 275 | 608 | 1.79 | 2.21 | 1.02 | 0.29 | 0 |
+| tt | 1.77 | 2.10 | 269 | 559 | 1.93 | 2.08 | 0.78 | 0.21 | 0 |
+| ss | 2.90 | 3.45 | 220 | 352 | 1.99 | 1.60 | 1.19 | 0.31 | 0 |
+| ff | 1.22 | 1.46 | 281 | 607 | 1.87 | 2.16 | 0.57 | 0.16 | 0 |
+| sf | 2.22 | 2.65 | 204 | 321 | 2.05 | 1.57 | 0.95 | 0.26 | 0 |
+| fs | 2.28 | 2.70 | 275 | 636 | 1.87 | 2.31 | 1.02 | 0.29 | 0 |
 
 The extracted bitlines are about three times the schematic's estimate, so the splits are smaller
 than on the schematic (fast split at sf 328 mV there) and the fast access at ss grew from 2.79
-to 2.92 ns.
+to 2.90 ns. The second replica word line carries 32 fF, so the slow read waits about twice as long
+as the fast one at every corner (wl_sae_ratio 1.87 to 2.05).
 
 With the kit's mismatch on every transistor (row function_mismatch), the four runs read every bit
 correctly.
 
 | Run | t_fast_ns | split_fast_mv | split_slow_mv | errors |
 |---|---|---|---|---|
-| ss, sample 1 | 2.91 | 204 | 274 | 0 |
-| ss, sample 2 | 2.94 | 239 | 332 | 0 |
-| sf, sample 1 | 2.23 | 189 | 301 | 0 |
-| sf, sample 2 | 2.28 | 225 | 325 | 0 |
+| ss, sample 1 | 2.91 | 204 | 307 | 0 |
+| ss, sample 2 | 2.94 | 239 | 385 | 0 |
+| sf, sample 1 | 2.23 | 189 | 310 | 0 |
+| sf, sample 2 | 2.28 | 225 | 339 | 0 |
 
 ### Cell margins
 
@@ -257,16 +255,16 @@ runs with Gear integration, KLU and `reltol=5e-4`, and the access bench with `re
 
 | Bench | Figures | Corners | CPU time of one run |
 |---|---|---|---|
-| access | t_fast_ns, t_slow_ns, split_slow_mv, errors, split_gain, wl_sae_ratio and the precharge gaps | all five, and ss and sf with two mismatch samples | 1374 to 1556 s (CI) |
-| march | errors, over 32 writes, 32 reads and 4 writes and reads of the inverse | tt, once per speed | over 41 CPU minutes (CI, still running); about 1360 s on the schematic |
+| access | t_fast_ns, t_slow_ns, split_slow_mv, errors, split_gain, wl_sae_ratio and the precharge gaps | all five, and ss and sf with two mismatch samples | 993 to 1284 s, mismatch samples 752 to 898 s (CI) |
+| march | errors, over 32 writes, 32 reads and 4 writes and reads of the inverse | tt, once per speed | 2959 and 3023 s (CI); about 1360 s on the schematic |
 | snm | rsnm_m4s_mv, rsnm_m6s_mv, distributions | all five, two samples | 23 to 30 s (schematic, before this landing) |
 | wm | wm_m4s_mv, distributions | all five, two samples | 300 to 393 s (by hand) |
-| wake | t_wake_ns, retained, sleep_read_errors, first_read_errors, ready_order, wake_cycle | all five | 1286 to 1499 s (CI) |
-| sleep | i_sleep_ua in two held states, settled VDDP and its drift | ff | 972 s (CI) |
-| power | i_supply_ua | tt | 664 s (CI) |
+| wake | t_wake_ns, retained, sleep_read_errors, first_read_errors, ready_order, wake_cycle | all five | 1284 to 1414 s (CI) |
+| sleep | i_sleep_ua in two held states, settled VDDP and its drift | ff | 878 s (CI) |
+| power | i_supply_ua | tt | 656 s (CI) |
 | column | errors, split, SAE to Q, Q held through writes | all five | 18 to 30 s (by hand) |
 | detector | rising and falling trip of PWR_OK, hysteresis, margin over the isolation gates | all five | 4 to 5 s (by hand) |
-| array_rw | errors, reads, smallest split at SAE | all five (array configuration) | 1013 to 1398 s (by hand) |
+| array_rw | errors, reads, smallest split at SAE | all five (array configuration) | 1013 to 1398 s (by hand); 20 to 28 minutes of wall time a run in CI, three at a time beside the macro's runs |
 | rules | largest LU.b tie distance, wide-metal spacing violations | one, repeated at each corner by signoff | under 10 s |
 
 The CPU times marked CI are ngspice's own analysis time, printed by `rusage` at the end of each
@@ -275,17 +273,17 @@ time of `signoff sim` runs of the same decks, taken with `/usr/bin/time` on the 
 machine while the design was built. The extracted array makes a macro run about 1.5 times as
 long as on the schematic (access at tt: 578 against 374 CPU seconds, each beside other runs).
 
-The `.ci/run` of commit 207e44e started at 19:18 on eight cores. It built everything, passed
-the unit tests and the Icarus smoke bench, and ran the array configuration in about 22 minutes of
-wall time, of which its spec check took 1298 s, mostly the five `array_rw` runs. That
-configuration ended in SIGNOFF FAIL only because signoff refused the `rules` bench, which is
-mended in a later commit. The macro configuration started at about 19:40. At 20:54 every run
-but the two march runs had ended, and those were at 41 and 30 CPU minutes. The whole run had not
-ended when this page was written, so its wall and CPU time are not recorded. It already exceeds
-the plan's budget of 60 minutes of wall time on eight cores, because the extracted array and the
-tighter tolerance make every macro run longer. The machine also ran other simulations beside it
-during its first hour. Since that run, both configurations run at the same time, and the march
-bench has a 100-minute time-out, since its run at speed 0 had passed 51 CPU minutes at 21:04.
+The `.ci/run` of commit e26a42f started at 00:10 on eight cores, on a clean clone with an empty
+HOME and nothing else running, and ended with exit 0 after 5242 s (87 minutes) of wall time and
+489 CPU minutes (user 488.5, system 0.9). That is over the plan's budget of 60 minutes of wall
+time and about 250 CPU minutes, and inside the 120-minute limit of a landing. The array
+configuration took about 50 minutes beside the macro's (spec check 2937 s, mostly the five
+`array_rw` runs). In the macro configuration the spec check took 5129 s and the fault check 92 s.
+The two march runs are the tail: signoff queues the runs in the order of the locked rows, so they
+started 24 and 35 minutes into the macro's spec check and ran about 50 minutes each. Every
+other run had ended 28 minutes before the second march run did. The CI before it, of commit 09cc853, failed after 6308 s
+because three `array_rw` runs passed signoff's default 30-minute time-out (`doc/failures.rst`);
+that bench now has an 80-minute time-out.
 
 ## Planted faults
 
@@ -293,8 +291,8 @@ Each fault is a patch under `tests/faults/` that `signoff run` applies to a copy
 
 | Fault | Configuration | Slip | Aimed at | Status |
 |---|---|---|---|---|
-| colio_read_select_slip | fusarow | the read selects of the column pairs are decoded from the wrong polarity of CSEL | row column_function | caught by the column bench at every corner in `signoff sim` on a patched copy (5 wrong bits); the fault check of the CI run had not run when this page was written |
-| colio_write_mux_slip | fusarow | the true bitline of column 1 is wired to the complement data line | row column_function | caught by the column bench at every corner in `signoff sim` on a patched copy (1 or 2 wrong bits); the fault check of the CI run had not run when this page was written |
+| colio_read_select_slip | fusarow | the read selects of the column pairs are decoded from the wrong polarity of CSEL | row column_function | caught by the column bench at every corner in `signoff sim` on a patched copy (5 wrong bits), and by row column_function in the fault check of the CI run (5 wrong bits at tt) |
+| colio_write_mux_slip | fusarow | the true bitline of column 1 is wired to the complement data line | row column_function | caught by the column bench at every corner in `signoff sim` on a patched copy (1 or 2 wrong bits), and by row column_function in the fault check of the CI run (2 wrong bits at ss) |
 | array_bitline_via_slip | array | the bitline Via1 is drawn in the q half of the cell only, so no BLB line reaches its pass gates | LVS | caught by LVS in the fault check of the array configuration in the CI run |
 
 ## Files
