@@ -87,9 +87,10 @@ project's own rows in ``signoff/fusarow.toml``. A case marked open is on ``signo
      - The march overran the 30-minute run limit.
      - medium
      - The march runs once per speed. The wake bench preloads the array by ``.ic`` and stops
-       CLK during sleep. KLU and a 1 ns step limit bring one march run to about 23 CPU minutes,
-       but beside seven other runs it takes up to 29 minutes of wall time, so the march bench has
-       a 45-minute time-out. The sleep bench's step grows to 10 ns while VDDP decays.
+       CLK during sleep. KLU and a 1 ns step limit brought one march run on the schematic to
+       about 23 CPU minutes. On the extracted array a run took 49 and 50 CPU minutes in the CI of
+       e26a42f, so the march bench has a 100-minute time-out. The sleep bench's step grows to
+       10 ns while VDDP decays.
      - CPU time of every bench in the README.
    * - C1
      - SLEEP rising 0.1 ns after a read's CLK edge let ISO and RCLAMP rise before the output
@@ -235,7 +236,9 @@ Layout plan
      - The CI budget did not close.
      - medium to high
      - Faults aim at the shortest bench, the mismatch row uses two samples at two corners, and
-       the budget is rebased on an extracted ``access`` run at ss.
+       the budget is rebased on an extracted ``access`` run at ss. Not closed: the CI of e26a42f
+       took 87 minutes of wall time and 489 CPU minutes on eight cores, with the two march runs
+       as its tail.
      - Wall and CPU time of the whole CI in the README.
    * - L4
      - A bench cannot keep only the critical row and column.
