@@ -100,7 +100,7 @@ Array bench over the run time-out in CI
    time-out. A shorter sequence was tried first: each other row's column-15 cell written once
    (neighbouring rows stored inverse), 38 accesses instead of 68. With ``reltol=5e-4`` it stopped
    with 'timestep too small' at node vdd at ss (52.0 ns, and 133.0 ns with ``rshunt=1e12``), both
-   while sense enable rose in a read, and with ``reltol=1e-4`` it ran at ss with 0 errors in 883
+   while sense enable rose in a read, and with ``reltol=1e-4`` and ``rshunt=1e12`` it ran at ss with 0 errors in 883
    CPU seconds (runs by hand of ``signoff sim`` decks). It was dropped, because it writes each
    other cell of the column one way only and saves about a quarter of the CPU time. The kept
    sequence writes every cell of the column both ways. In the ``.ci/run`` of commit e26a42f its

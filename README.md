@@ -281,9 +281,9 @@ configuration took about 50 minutes beside the macro's (spec check 2937 s, mostl
 `array_rw` runs). In the macro configuration the spec check took 5129 s and the fault check 92 s.
 The two march runs are the tail: signoff queues the runs in the order of the locked rows, so they
 started 24 and 35 minutes into the macro's spec check and ran about 50 minutes each. Every
-other run had ended 28 minutes before the second march run did. The CI before it, of commit 09cc853, failed after 6308 s
-because three `array_rw` runs passed signoff's default 30-minute time-out (`doc/failures.rst`);
-that bench now has an 80-minute time-out.
+other run had ended 28 minutes before the second march run did. The CI before it, of commit
+09cc853, failed after 6308 s because three `array_rw` runs passed signoff's default 30-minute
+time-out (`doc/failures.rst`); that bench now has an 80-minute time-out.
 
 ## Planted faults
 
