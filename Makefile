@@ -3,9 +3,10 @@
 CONFIG := signoff/fusarow.toml
 BUILD := build
 GENERATED := ip/array.sp benches/array_contents.inc benches/march.sp benches/access.sp benches/wake.sp benches/sleep.sp benches/power.sp \
-  benches/snm.sp benches/wm.sp benches/array_rw.sp
+  benches/snm.sp benches/wm.sp benches/array_rw.sp benches/sleep_write.sp $(MODEL_DECKS)
+MODEL_DECKS := benches/model_path.sp benches/model_wake.sp benches/model_read.sp benches/model_leak.sp
 
-.PHONY: all sim test unit logic signoff clean
+.PHONY: all sim march records plots wake-waveform flow test unit logic signoff clean
 
 all: $(BUILD)/rtl/sequencer.sp $(GENERATED) $(BUILD)/layout/array.gds
 
@@ -26,8 +27,11 @@ doc/array_layout.png: layout/array.py
 ip/array.sp: scripts/gen_array.py
 	python3 scripts/gen_array.py $@
 
-benches/array_contents.inc benches/march.sp benches/access.sp benches/wake.sp benches/sleep.sp benches/power.sp &: scripts/gen_benches.py scripts/gen_array.py
+benches/array_contents.inc benches/march.sp benches/access.sp benches/wake.sp benches/sleep.sp benches/power.sp benches/sleep_write.sp &: scripts/gen_benches.py scripts/gen_array.py
 	python3 scripts/gen_benches.py benches
+
+$(MODEL_DECKS) &: scripts/gen_model_decks.py scripts/gen_benches.py scripts/gen_array.py ip/fusarow.sp
+	python3 scripts/gen_model_decks.py benches
 
 benches/array_rw.sp: scripts/gen_array_rw.py
 	python3 scripts/gen_array_rw.py $@
@@ -35,9 +39,32 @@ benches/array_rw.sp: scripts/gen_array_rw.py
 benches/snm.sp benches/wm.sp &: scripts/gen_margin_decks.py
 	python3 scripts/gen_margin_decks.py --out benches
 
-# march at typical, both speeds
+# access bench at typical: writes and reads at both speeds
 sim: all
-	signoff sim $(CONFIG) march --corner tt --at speed=0,1
+	signoff sim $(CONFIG) access --corner tt --out $(BUILD)/sim/access
+
+# march at typical, both speeds
+march: all
+	signoff sim $(CONFIG) march --corner tt --at speed=0,1 --out $(BUILD)/sim/march
+
+# model records: sleep current against temperature at ff, wake-up against the VDDP left at ss,
+# and access time against supply at tt
+RECORDS := $(BUILD)/model/records
+records: all
+	mkdir -p $(RECORDS)
+	status=0; pids=; \
+	for corner in ff ss; do \
+	  signoff sim $(CONFIG) model --corner $$corner --out $(RECORDS)/$$corner > $(RECORDS)/$$corner.log 2>&1 & \
+	  pids="$$pids $$!"; \
+	done; \
+	for vdd in 1.08 1.2 1.32; do \
+	  signoff sim $(CONFIG) model --corner tt --at vdd=$$vdd --at vdda=$$vdd --out $(RECORDS)/tt_$$vdd \
+	    > $(RECORDS)/tt_$$vdd.log 2>&1 & \
+	  pids="$$pids $$!"; \
+	done; \
+	for pid in $$pids; do wait $$pid || status=1; done; \
+	exit $$status
+	python3 scripts/model_records.py $(RECORDS)
 
 unit: all
 	python3 -m pytest -q tests
@@ -60,6 +87,27 @@ signoff: all
 	exit $$status
 
 test: unit logic signoff
+
+# sequencer through the kit's stock OpenROAD flow, in build/flow
+flow:
+	flow/seq_flow.sh
+
+# datasheet plots, from the last signoff run and the model's records
+DATASHEET := $(BUILD)/datasheet
+WAKE_WAVEFORM := $(DATASHEET)/wake-run/spec/wake_waveform/tt/wake_waveform.txt
+
+$(DATASHEET)/wake.sp $(DATASHEET)/wake.toml &: benches/wake.sp scripts/plot_datasheet.py
+	python3 scripts/plot_datasheet.py --write-wake-bench $(DATASHEET)
+
+# one wake from a collapsed VDDP at tt, on the extracted array
+$(WAKE_WAVEFORM): $(DATASHEET)/wake.sp $(DATASHEET)/wake.toml $(wildcard ip/*.sp) ip/array.sp benches/array_contents.inc \
+  $(BUILD)/rtl/sequencer.sp $(BUILD)/layout/array.gds
+	signoff sim $(DATASHEET)/wake.toml wake_waveform --corner tt -j 1 --out $(DATASHEET)/wake-run
+
+wake-waveform: $(WAKE_WAVEFORM)
+
+plots: $(WAKE_WAVEFORM)
+	python3 scripts/plot_datasheet.py $(BUILD)/signoff/fusarow $(BUILD)/model/records --wake $(DATASHEET)/wake-run
 
 clean:
 	rm -rf $(BUILD)

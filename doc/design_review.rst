@@ -44,8 +44,11 @@ project's own rows in ``signoff/fusarow.toml``. A case marked open is on ``signo
      - high
      - READY falls at once, sleep entry waits at least 1 ns (a delay line) and for the access
        to end. SLEEP has a 1 ns setup time to CLK.
-     - Icarus smoke bench ``tests/sequencer_smoke_tb.sv``. The ±1 ns sweep of the logic bench
-       and the transistor case at ss are open.
+     - Logic bench ``seq_tb`` (row ``logic_bench``) sweeps SLEEP over ±1 ns around a read's and
+       a write's CLK edge in 20 ps steps on the RTL and the netlist. Edges from 1.00 to 0.02 ns
+       after SLEEP were refused, edges at or before it were taken and completed, and every word
+       was intact after the wake-up. Row ``sleep_before_write`` from the ``sleep_write`` bench at
+       ss raises SLEEP 0.15 ns before a write's edge and reads every cell after sleep entry.
    * - R5
      - The sleep-current budget named no corner and no device size.
      - medium
@@ -67,8 +70,10 @@ project's own rows in ``signoff/fusarow.toml``. A case marked open is on ``signo
      - high
      - RST_N forces every output (HDR low, PRE_N low, CLAMP, RCLAMP and ISO high). ROW, CSEL,
        DIN and SPD clear once WLEN is low. Power-up runs the wake cycle without a clock.
-     - Icarus smoke bench from X on the RTL and the synthesised netlist. Every macro bench
-       starts from a reset.
+     - Row ``logic_reset``: ``seq_tb`` starts both views from X, holds RST_N low and counts the
+       unknown outputs after reset and after the wake-up that follows, and it also releases
+       RST_N with SLEEP high. Every macro bench starts from a reset. The transistor power-up
+       with HDR set to 1 by ``.ic`` has not been run.
    * - R8
      - VDDP falls by about 1 mV in 1 µs at ss, so a wake bench would never see a VDDP ramp,
        and cell benches fed from {vdda} ran at the wrong supply.
@@ -120,8 +125,9 @@ project's own rows in ``signoff/fusarow.toml``. A case marked open is on ``signo
      - Pin rules: EN stays low from SLEEP's rise and during reset until READY is high, and the
        first CLK edge comes at least 1 ns after READY. A kit buffer drives the capture enables,
        since at ss the capture flops missed an address whose EN rose 1 ns before CLK.
-     - ``wake`` bench raises EN 0.2 ns and CLK 1 ns after READY at every corner. Its check in the
-       logic bench is open.
+     - ``wake`` bench raises EN 0.2 ns and CLK 1 ns after READY at every corner. ``seq_tb``
+       (row ``logic_bench``) does the same after reset and after every wake-up and checks the
+       first access, and its monitor counts any break of the pin rules by the stimulus.
    * - C5
      - The PMOS read mux stopped passing the low side near its threshold, so the slow split was
        hardly larger than the fast one, and only the slow one was reported.
@@ -245,3 +251,49 @@ Layout plan
      - low
      - The whole extracted array is simulated, capacitance only.
      - None needed.
+
+Model, logic and flow
+---------------------
+
+The real-number model, the sequencer's logic bench and its flow were read against the plan in the
+same way, and these cases were found while they were built.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 8 30 27
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run
+   * - M1
+     - A model whose parameters came from the same whole-macro run that it is compared with would
+       agree by construction.
+     - high
+     - The model takes its stage delays and wake-up steps from a deck of the periphery with only
+       the far row and the far bit's two columns of cells and the extracted wire load of every
+       array line, and its leakage from each block on its own supply. Only the one fast read it
+       is judged against runs on the whole extracted macro.
+     - Row ``model_agreement`` from the ``model`` bench at every corner, which prints both
+       access times and every parameter.
+   * - M2
+     - With VDDP held at 0 V, a block that draws crowbar current only with VDDP mid-rail adds
+       nothing to the model's sleep current.
+     - medium
+     - None in the model. The model's sleep current is taken with VDDP collapsed, where the header
+       leaks most, and the ``sleep`` bench measures the whole macro with VDDP settled.
+     - Row ``sleep_current`` from the ``sleep`` bench at ff beside row ``model_sleep_current``.
+   * - M3
+     - The kit's Verilog cells have no delays, so the logic bench saw SLEEP and CLK rising
+       together start an access after the idle test.
+     - medium
+     - The logic bench gives each of the five delay gates after SLEEP 0.24 ns, the 1.2 ns that the
+       idle test relies on, and every other cell none.
+     - Row ``logic_bench``, and row ``sleep_before_write`` on transistors at ss.
+   * - M4
+     - The inputs had no hold time, and the flow found WE to its capture flop short of hold.
+     - medium
+     - A hold time of 0.3 ns on EN, WE, A, D and SPEED in the pin rules and in the SDC. The
+       timing exceptions of the SDC each name their reason in the logic.
+     - Rows ``flow_violations``, ``flow_setup`` and ``flow_hold`` from the ``seq_flow`` bench.

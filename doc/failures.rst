@@ -343,3 +343,61 @@ Operating point of the sequencer alone
    A stand-alone run of the SPICE view found no operating point and fell back to a transient that
    left nodes mid-rail. Fix for that deck: ramp VDD from 0 V with ``uic``. The macro benches hold
    RST_N low during the operating point instead.
+
+Sleep sweep failed at zero delay
+   ``seq_tb`` on the RTL, SLEEP and CLK rising together: the idle test was made before BUSY was
+   set, so CLAMP and ISO rose and the access then started with the word lines clamped (13 failed
+   checks). The kit's Verilog cells have no delays, while the sequencer relies on the five delay
+   gates after SLEEP giving more than 1.2 ns. Fix: the bench's copy of the cell models gives each
+   delay gate 0.24 ns and every other cell none. Every case of the sweep then passes on both
+   views.
+
+Hand-placed cells changed by the flow
+   ``seq_flow``: the stock flow upsized ``u_iso_done`` from and2_1 to and2_2 and removed the
+   ``u_accept`` buffer as an ordinary buffer. Fix: the flow script marks every ``(* keep *)``
+   instance dont_touch after synthesis and checks that the routed netlist still holds each one as
+   the same kit cell.
+
+Hold missed on the sampled inputs in the flow
+   ``seq_flow`` with the inputs allowed to change at the CLK edge: WE to its capture flop missed
+   hold by 0.037 ns at the slow corner and 0.018 ns at the fast corner, and the flow's hold repair
+   left it, since the same endpoint had only 0.02 ns of setup slack. The pin rules had no hold
+   time. Fix: a hold time of 0.3 ns on EN, WE, A, D and SPEED (every bench holds them for at least
+   5 ns), given to the flow as the minimum input delay. Setup slack 0.023 ns and hold slack
+   0.093 ns followed. The SLEEP and WLEN exceptions of the SDC were written after negative slack
+   showed on those paths, and each carries its reason from the logic.
+
+Model
+-----
+
+DONE pulses while VDDP ramps
+   ``model`` bench at tt: the replica-only cycle came out at -0.35 ns, because DONE pulsed high
+   while VDDP charged, before PWR_OK. A negative delay then stopped the Icarus run at its time-out.
+   Fix: the deck takes DONE's first rise after PWR_OK once DONE has been low, and the model stops
+   on any negative step.
+
+Sense amplifier latch left mid-rail in the leakage deck
+   ``model`` bench at tt: the sense amplifier drew 16.1 µA at -40 °C, because the operating point
+   left its output latch mid-rail with the Q driver conducting. Fix: ``.ic`` sets the latch.
+
+No operating point with VDDP held at 0 V
+   ``model`` bench at ss and -40 °C: an ``.ic`` of 0 V on VDDP, with the header on during reset,
+   found no operating point. Fix: the deck resets with SLEEP high, so the header turns off, and a
+   bench switch discharges VDDP before SLEEP falls, as in the ``wake`` bench.
+
+Accesses 6 ns apart at ss
+   ``model`` bench at ss with the path deck's accesses 6 ns apart: the second read was clocked
+   while the first was still running and read 8 wrong bits. That spacing broke the 10 ns CLK
+   period of the pin rules. Fix: the model decks clock at 10 ns.
+
+Leakage below the solver's tolerance
+   ``model_sleep`` bench under the header-driver fault: the column block's current at -40 °C came
+   out at -0.02 pA, and the log-scale temperature fit refused it. Fix: a block current under the
+   1 pA absolute tolerance is taken as 1 pA, and the bench says so in its log.
+
+Header width not seen by the model
+   ``model_sleep`` bench at ff with the header drawn 200 µm wide: the model's sleep current rose
+   from 1.73 to 1.86 µA, under the 2 µA limit, so row ``model_sleep_current`` does not catch that
+   slip. In that deck the powergate's current grew by 0.7 nA per µm of added header width (0.082
+   to 0.208 µA), where the plan had taken 4.3 nA per µm from one operating point. The fault stays
+   in as a listed miss, and a second model fault (the header's driver on VDDP) is caught.

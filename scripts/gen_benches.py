@@ -75,10 +75,11 @@ class Stimulus:
 
 
 class Bench:
-    def __init__(self, title):
+    def __init__(self, title, first_edge=FIRST_EDGE, period=PERIOD, reset_end=RESET_END):
         self.title = title
+        self.first_edge, self.period = first_edge, period
         self.stimulus = Stimulus()
-        self.stimulus.set("RST_N", RESET_END, 1)
+        self.stimulus.set("RST_N", reset_end, 1)
         self.netlist = []
         self.control = []
         self.saves = {"v(clk)", "v(ready)", "v(vbench)"} | {f"v(q{i})" for i in range(BITS)}
@@ -87,20 +88,20 @@ class Bench:
 
     # access cycles
     def edge(self, cycle):
-        return FIRST_EDGE + cycle * PERIOD
+        return self.first_edge + cycle * self.period
 
     def access(self, cycle, address, data=0, write=False, speed=None):
-        start = self.edge(cycle) - PERIOD / 2
+        start = self.edge(cycle) - self.period / 2
         self.stimulus.set("EN", start, 1)
         self.stimulus.set("WE", start, int(write))
         if speed is not None:
             self.stimulus.set("SPEED", start, speed)
         self.stimulus.word(start, address, data)
         self.stimulus.set("CLK", self.edge(cycle), 1)
-        self.stimulus.set("CLK", self.edge(cycle) + PERIOD / 2, 0)
+        self.stimulus.set("CLK", self.edge(cycle) + self.period / 2, 0)
 
     def idle(self, cycle):
-        self.stimulus.set("EN", self.edge(cycle) - PERIOD / 2, 0)
+        self.stimulus.set("EN", self.edge(cycle) - self.period / 2, 0)
 
     def check_q(self, time, data, label):
         """Count the Q bits that differ from data at time."""
@@ -113,7 +114,7 @@ class Bench:
     def read(self, cycle, address, expect, speed=None):
         self.access(cycle, address, speed=speed)
         self.reads += 1
-        self.check_q(self.edge(cycle) + 0.9 * PERIOD, expect, f"r{cycle}")
+        self.check_q(self.edge(cycle) + 0.9 * self.period, expect, f"r{cycle}")
 
     def write(self, cycle, address, data, speed=None):
         self.access(cycle, address, data, write=True, speed=speed)
@@ -532,11 +533,50 @@ def wake():
     return text
 
 
+SLEEP_BEFORE_WRITE = 0.15  # ns, SLEEP rises this long before the write's CLK edge
+SLEEP_HOLD = 15.0          # ns, sleep entry settles before every word is read from the cells
+
+
+def sleep_write():
+    """A write whose CLK edge follows SLEEP by less than the setup time: the word is written whole or not at all."""
+    bench = Bench("Fusarow sleep request just before a write")
+    bench.netlist += bench.initial_array(True)
+    target = WORDS - 1
+    old, new = checkerboard(target), checkerboard(target) ^ 0xFF
+    bench.write(0, target, new, speed=0)
+    bench.stimulus.set("SLEEP", bench.edge(0) - SLEEP_BEFORE_WRITE, 1)
+    stop = bench.edge(0) + SLEEP_HOLD
+    # every stored bit, read from the cells at the end, against the checkerboard
+    lines = ["let other_errors = 0", "let target_old = 0", "let target_new = 0"]
+    for word in range(WORDS):
+        for bit in range(BITS):
+            node = storage_node(word, bit)
+            bench.saves.add(f"v({node})")
+            lines.append(f"meas tran s_{word}_{bit} find v({node}) at={stop - 0.5:.3f}n")
+            stored = f"(s_{word}_{bit} gt half)"
+            if word == target:
+                lines += [f"let target_old = target_old + ({stored} eq {(old >> bit) & 1})",
+                          f"let target_new = target_new + ({stored} eq {(new >> bit) & 1})"]
+            else:
+                lines.append(f"let other_errors = other_errors + ({stored} ne {(checkerboard(word) >> bit) & 1})")
+    lines += [f"let target_whole = (target_old eq {BITS}) + (target_new eq {BITS})",
+              "let sleep_write_errors = other_errors + (target_whole eq 0)",
+              "meas tran hdr_at_end find v(xdut.hdr) at=" + f"{stop - 0.5:.3f}n",
+              "let slept = hdr_at_end gt half",
+              'echo "sleep_write_errors = $&sleep_write_errors"',
+              'echo "target_written = $&target_new"',
+              'echo "slept = $&slept"']
+    bench.saves.add("v(xdut.hdr)")
+    bench.control += lines
+    return bench.text(stop)
+
+
 def main(folder):
     folder = Path(folder)
     (folder / "array_contents.inc").write_text(array_contents())
     print(f"gen_benches: wrote {folder / 'array_contents.inc'}")
-    for name, text in (("march", march()), ("access", access()), ("power", power()), ("sleep", sleep()), ("wake", wake())):
+    for name, text in (("march", march()), ("access", access()), ("power", power()), ("sleep", sleep()), ("wake", wake()),
+                       ("sleep_write", sleep_write())):
         (folder / f"{name}.sp").write_text(text)
         print(f"gen_benches: wrote {folder / name}.sp")
 

@@ -1,0 +1,591 @@
+Fusarow datasheet
+=================
+
+Fusarow is a 256-bit single-port 6T SRAM hard macro of 32 words by 8 bits on IHP SG13G2, built
+from 1.2 V sg13_lv devices. It runs from 1.08 to 1.32 V and from -40 to 85 °C. An access starts
+on the rising edge of CLK and is timed by a replica bitline, so sense enable follows the cell
+current over process, supply and temperature. You can choose between a fast read and a slow read
+with twice the bitline split. Between accesses you can put the macro to sleep. A PMOS header then
+switches the periphery off, the array keeps its data on VDDA, and always-on clamps hold every word
+line low. The macro wakes without a clock and raises READY when it accepts an access again.
+
+The array is 16 rows by 16 columns. A[4:1] selects the row and A[0] selects one column of each
+bit's pair, so bit i of a word is stored in column 2i + A[0]. Each bit has its own column block and
+sense amplifier. The sequencer is synthesised onto sg13g2_stdcell and stays on VDD.
+
+Block diagram
+-------------
+
+::
+
+     CLK EN WE SPEED A[4:0] D[7:0] SLEEP RST_N                       READY
+        |                                                               ^
+     +--v---------------------------------------------------------------+--+
+     | sequencer (VDD, always on)                            rtl/sequencer.sv
+     +--+-----------+------------------+-----------------------+-----------+
+        | ROW[3:0]  | WLEN RWLEN       | CSEL RD WREN DIN PRE_N  | HDR CLAMP RCLAMP ISO
+     +--v--------+  |          +-------v--------+  DONE  +-----v-----+
+     | rowdec    |--+--RWL---->| replica        |------->| powergate |--> VDDP
+     | + clamps  |             | two sections,  | RWLOFF | header,   |
+     +--+--------+             | SAE            |------->| detector  |--> PWR_OK
+        | WL[15:0]             +---+------------+
+     +--v---------------------+    |
+     | array 16 x 16 (VDDA)   |    |
+     | drawn, layout/array.py |    |
+     +--+---------------------+    |
+        | BL/BLB x16               |
+     +--v---------------------+    |
+     | colio x8: precharge,   |    |
+     | 2:1 read mux, write    |    |
+     +--+---------------------+    |
+        | SAT/SAB x8               v SAE
+     +--v--------------------------+
+     | senseamp x8 + output latch  |--> Q[7:0]
+     +-----------------------------+
+
+Pins
+----
+
+The top subcircuit is ``fusarow CLK EN WE SPEED SLEEP RST_N A0 A1 A2 A3 A4 D0 ... D7 Q0 ... Q7
+READY VDD VDDA VSS`` in ``ip/fusarow.sp``.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 18 12 70
+
+   * - Pin
+     - Direction
+     - Function
+   * - CLK
+     - input
+     - A rising edge starts an access when EN and READY are high.
+   * - EN
+     - input
+     - Access enable, sampled on CLK.
+   * - WE
+     - input
+     - 1 writes and 0 reads, sampled on CLK.
+   * - A[4:0]
+     - input
+     - Word address, sampled on CLK.
+   * - D[7:0]
+     - input
+     - Write data, sampled on CLK.
+   * - SPEED
+     - input
+     - 0 selects the fast read and 1 the slow read, sampled on CLK.
+   * - SLEEP
+     - input
+     - 1 requests sleep. It is asynchronous.
+   * - RST_N
+     - input
+     - Asynchronous sequencer reset, active low.
+   * - Q[7:0]
+     - output
+     - Read data, held until the next read, through writes and through sleep.
+   * - READY
+     - output
+     - 1 while the macro accepts an access.
+   * - VDD
+     - supply
+     - Sequencer, header, isolation gates, output latches and the VDDP detector.
+   * - VDDA
+     - supply
+     - Array and replica cells. You must tie VDDA to VDD.
+   * - VSS
+     - supply
+     - Ground of every block.
+
+The periphery supply VDDP is internal. It is the drain of the header and feeds the row decoder,
+the column blocks, the sense amplifiers and the replica.
+
+Timing rules
+------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 65 35
+
+   * - Rule
+     - Value
+   * - CLK period
+     - at least 10 ns (100 MHz)
+   * - EN, WE, A, D and SPEED setup to CLK rising
+     - at least 0.8 ns
+   * - SLEEP rising to the next CLK rising edge that it must block
+     - at least 1 ns
+   * - READY rising to the first CLK rising edge
+     - at least 1 ns
+   * - EN after SLEEP rises, and while RST_N is low
+     - low until READY is high
+
+The setup time of 0.8 ns is the least that a testbench has applied (the wake bench, at every
+corner). No setup sweep has been run, so treat it as a tested value and not as a characterised
+limit.
+
+Operation
+---------
+
+Read
+~~~~
+
+Raise EN with WE low and the address on A, then clock. The input flops capture A, WE and SPEED,
+precharge is released, and the selected word line and the replica word line rise together. The
+replica cells discharge the replica bitline, and when it crosses its detector threshold the sense
+amplifiers fire and the output latches drive Q. The word line then falls, and precharge starts
+again only after the far end of the replica word line is low. The whole cycle is self-timed.
+
+With SPEED low (fast read), one replica section times sense enable. With SPEED high (slow read),
+the signal passes through a second, identical section, so the time from word line to sense enable
+doubles and the bitline split grows with it. Use the slow read where you want more
+margin against sense amplifier offset, and the fast read where access time matters.
+
+Q changes only on a read. It keeps the last read data through writes and through sleep.
+
+Write
+~~~~~
+
+Raise EN and WE with the address on A and the data on D, then clock. The write drivers pull the
+bitline of each selected column low for the length of the replica-timed word-line pulse. The sense
+amplifiers do not fire, so Q is unchanged.
+
+Sleep
+~~~~~
+
+Raise SLEEP to enter sleep. READY falls at once, so no later CLK edge is accepted. An access that
+was accepted before SLEEP rose completes, and Q takes its data. The sequencer then raises the word
+line clamps and the isolation gates and switches the header off. VDDP decays while the array keeps
+its data on VDDA. You must hold EN low from SLEEP rising until READY is high again.
+
+Wake-up
+~~~~~~~
+
+Lower SLEEP to wake the macro. The header turns on and VDDP charges, with precharge on so that the
+bitlines and sense nodes recover with it. When the VDDP detector raises PWR_OK, the sequencer runs
+one replica-only cycle with every array word line still clamped. Its completion shows that the
+decoder, the replica path and the precharge work at the present VDDP. The sequencer then releases
+the clamps and the isolation gates and raises READY. No clock is needed, and CLK edges while READY
+is low are ignored. The wake-up time is measured from SLEEP falling to the last Q bit of the first
+fast read, clocked 1 ns after READY.
+
+Reset
+~~~~~
+
+RST_N low forces the header on, precharge on, every word line and the sense enable off, the clamps
+and isolation on, and READY low. A word that is being written when RST_N falls is lost. After
+RST_N rises, the macro reaches READY without a clock.
+
+Electrical characteristics
+--------------------------
+
+The figures are checked at five corners. Passives are the kit's typical values unless named.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Process
+     - VDD and VDDA
+     - Temperature
+     - Passives
+   * - tt
+     - tt
+     - 1.20 V
+     - 27 °C
+     - typical
+   * - ss
+     - ss
+     - 1.08 V
+     - -40 °C
+     - wcs
+   * - ff
+     - ff
+     - 1.32 V
+     - 85 °C
+     - bcs
+   * - sf
+     - sf
+     - 1.08 V
+     - -40 °C
+     - typical
+   * - fs
+     - fs
+     - 1.08 V
+     - 85 °C
+     - typical
+
+The table below gives the limits of the specification and the worst figure over the corners. The
+figures come from one ``.ci/run`` of commit e26a42f. In that run every macro bench simulates the
+drawn array as its extracted layout (capacitance only) and the periphery as its schematic with
+estimated wire loads. The cell margins come from the bitcell schematic with the kit's mismatch on
+every transistor.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 22 16 12 20 30
+
+   * - Row
+     - Limit
+     - Worst figure
+     - Where
+     - Source
+   * - access_fast
+     - at most 5 ns
+     - 2.90 ns
+     - ss
+     - extracted array
+   * - access_slow
+     - at most 10 ns
+     - 3.45 ns
+     - ss
+     - extracted array
+   * - split_slow
+     - at least 120 mV
+     - 321 mV
+     - sf
+     - extracted array
+   * - function_corners
+     - 0 errors
+     - 0
+     - every corner
+     - extracted array
+   * - function_typical
+     - 0 errors
+     - 0
+     - tt, both speeds
+     - extracted array
+   * - rsnm_4sigma
+     - at least 40 mV
+     - 57.9 mV
+     - ff, sample 2
+     - schematic with mismatch
+   * - wm_4sigma
+     - at least 100 mV
+     - 309.6 mV
+     - ss, sample 1
+     - schematic with mismatch
+   * - wake
+     - at most 20 ns
+     - 10.58 ns
+     - ss
+     - extracted array
+   * - retention
+     - 1
+     - 1
+     - every corner
+     - extracted array
+   * - sleep_current
+     - at most 2 µA
+     - 1.569 µA
+     - ff
+     - extracted array
+   * - supply_current
+     - at most 400 µA
+     - 236 µA
+     - tt
+     - extracted array
+   * - wake_stretch (stretch)
+     - at most 10 ns
+     - 10.58 ns
+     - ss
+     - extracted array, missed
+   * - rsnm_6sigma (stretch)
+     - at least 0 mV
+     - 28.9 mV
+     - ff, sample 2
+     - schematic with mismatch
+
+Read access
+~~~~~~~~~~~
+
+The access bench reads the cell farthest from the decoder and the sense amplifiers at both speeds
+with every Q bit toggling, writes, checks that Q holds through the write, and reads again. The
+access time runs from CLK rising at the pin to the last Q bit valid. The split is the bitline
+difference at sense enable.
+
+Source: ``access`` bench, ``.ci/run`` of commit e26a42f, extracted array.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Fast access (ns)
+     - Slow access (ns)
+     - Fast split (mV)
+     - Slow split (mV)
+     - Errors
+   * - tt
+     - 1.77
+     - 2.10
+     - 269
+     - 559
+     - 0
+   * - ss
+     - 2.90
+     - 3.45
+     - 220
+     - 352
+     - 0
+   * - ff
+     - 1.22
+     - 1.46
+     - 281
+     - 607
+     - 0
+   * - sf
+     - 2.22
+     - 2.65
+     - 204
+     - 321
+     - 0
+   * - fs
+     - 2.28
+     - 2.70
+     - 275
+     - 636
+     - 0
+
+With the kit's mismatch on every transistor, the same bench read every bit correctly at ss and sf,
+two samples each. The fast access time was 2.91 to 2.94 ns at ss and 2.23 to 2.28 ns at sf, and
+the smallest slow split was 307 mV (ss, sample 1).
+
+Cell margins
+~~~~~~~~~~~~
+
+Each margin run holds 500 cells for each storage state at 1.08 V, aged by a 30 mV threshold
+shift on the devices that the stored data holds on. Read SNM comes from butterfly curves and
+write margin from bitline write-trip sweeps. Each figure is the sample mean minus 4 or 6 standard
+deviations in the worse storage state.
+
+Source: ``snm`` and ``wm`` benches, ``.ci/run`` of commit e26a42f, bitcell schematic with mismatch.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Read SNM, mean - 4σ (mV)
+     - Read SNM, mean - 6σ (mV)
+     - Write margin, mean - 4σ (mV)
+   * - tt
+     - 120.9, 115.1
+     - 95.2, 86.6
+     - 407.3, 408.2
+   * - ss
+     - 168.4, 164.0
+     - 142.3, 135.8
+     - 309.6, 310.2
+   * - ff
+     - 64.7, 57.9
+     - 39.0, 28.9
+     - 494.7, 495.7
+   * - sf
+     - 161.4, 156.3
+     - 135.1, 127.6
+     - 320.2, 321.1
+   * - fs
+     - 76.5, 70.0
+     - 51.1, 41.5
+     - 487.5, 488.5
+
+Each cell gives samples 1 and 2, in that order.
+
+Wake-up and retention
+~~~~~~~~~~~~~~~~~~~~~
+
+The wake bench wakes the macro twice, once after 1 µs of sleep and once from a VDDP that a bench
+switch discharged during the second sleep. It reports the worse of the two. Retention is judged on
+all 256 storage nodes and on the first reads after each wake.
+
+Source: ``wake`` bench, ``.ci/run`` of commit e26a42f, extracted array.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Wake-up (ns)
+     - After 1 µs of sleep (ns)
+     - From a collapsed VDDP (ns)
+     - Data retained
+   * - tt
+     - 7.06
+     - 6.40
+     - 7.06
+     - yes
+   * - ss
+     - 10.58
+     - 9.70
+     - 10.58
+     - yes
+   * - ff
+     - 5.33
+     - 4.87
+     - 5.33
+     - yes
+   * - sf
+     - 8.43
+     - 7.75
+     - 8.43
+     - yes
+   * - fs
+     - 8.80
+     - 7.97
+     - 8.80
+     - yes
+
+Supply currents
+~~~~~~~~~~~~~~~
+
+The sleep bench runs at ff, where leakage is highest. It sleeps twice for 20 µs and reports the
+larger settled current. The power bench runs at tt with alternating fast reads and writes at
+100 MHz.
+
+Source: ``sleep`` and ``power`` benches, ``.ci/run`` of commit e26a42f, extracted array.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - Corner
+     - Value
+   * - Sleep current, Q all ones after a read
+     - ff
+     - 1.503 µA
+   * - Sleep current, Q all zeros after a write of ones
+     - ff
+     - 1.569 µA
+   * - Settled VDDP in sleep
+     - ff
+     - 0.178 V
+   * - Supply current, 100 MHz, alternating reads and writes
+     - tt
+     - 236 µA
+
+Rows not met or not built
+-------------------------
+
+The following rows of the specification are not met or have no figure yet. Each is listed in
+``signoff/pending`` with the same reason, except the stretch row, which gates nothing.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 70
+
+   * - Row
+     - Reason
+   * - wake_stretch (stretch)
+     - Missed at ss, 10.58 ns against 10 ns, after three recorded attempts. It is met at tt, ff, sf
+       and fs.
+   * - model_agreement
+     - The real-number SystemVerilog model of access time, wake-up time and sleep current is not
+       written yet, so there is no model bench and no agreement figure.
+   * - logic_bench
+     - The self-checking sequencer bench around the model is not written yet. An Icarus smoke
+       bench of the RTL and the netlist runs meanwhile, and it is not this row.
+   * - logic_reset
+     - The reset test of the sequencer bench is not a signoff bench yet. The Icarus smoke bench
+       starts from unknown values and finds no unknown output on the RTL or the netlist, which is
+       not this row.
+   * - flow_violations, flow_setup, flow_hold
+     - The sequencer's run through the kit's stock OpenROAD flow is not scripted yet.
+   * - model fault, logic fault
+     - The circuit fault that must move a figure of the model waits for the model, and the logic
+       fault waits for the logic bench.
+   * - SLEEP against CLK
+     - The sweep of SLEEP over ±1 ns around CLK in 20 ps steps, the transistor case at ss that
+       raises SLEEP 0.15 ns before a write, and the check of the EN rule after READY wait for the
+       logic bench.
+
+Checks that do not apply
+------------------------
+
+The specification asks for the stability of each feedback amplifier and the start-up of each
+self-biased block. Fusarow has neither. The sense amplifier is a regenerative latch and the VDDP
+detector is a Schmitt trigger with no bias current, so there are no stability or start-up rows.
+
+Model
+-----
+
+The real-number model gives access time per speed, wake-up time and sleep current from parameters
+that block simulations make at each corner. Its fast access time is compared with the transistors
+at each corner, and the specification allows at most 15 % between them.
+
+Source: ``model`` bench, not run yet.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Fast access, model (ns)
+     - Fast access, transistors (ns)
+     - Error (%)
+     - Slow access, model (ns)
+     - Wake-up, model (ns)
+     - Sleep current, model (µA)
+   * - tt
+     - not run yet
+     - not run yet
+     - not run yet
+     - not run yet
+     - not run yet
+     - not run yet
+   * - ss
+     - not run yet
+     - not run yet
+     - not run yet
+     - not run yet
+     - not run yet
+     - not run yet
+   * - ff
+     - not run yet
+     - not run yet
+     - not run yet
+     - not run yet
+     - not run yet
+     - not run yet
+   * - sf
+     - not run yet
+     - not run yet
+     - not run yet
+     - not run yet
+     - not run yet
+     - not run yet
+   * - fs
+     - not run yet
+     - not run yet
+     - not run yet
+     - not run yet
+     - not run yet
+     - not run yet
+
+Plots
+-----
+
+``make plots`` draws the first four plots with ``scripts/plot_datasheet.py`` from the last
+signoff run in ``build/signoff/fusarow``, the model's records in ``build/model/records`` and the
+wake-up waveform run. ``make doc/array_layout.png`` draws the last one.
+
+.. figure:: access_time.png
+
+   Fast and slow read access time at each corner, from the ``access`` bench on the extracted
+   array. The dashed lines are the limits of 5 ns and 10 ns.
+
+.. figure:: margins.png
+
+   Read SNM and write margin of every cell in the worst run, both storage states, from the
+   ``snm`` and ``wm`` benches on the bitcell schematic with mismatch. The dashed line is the
+   limit and the dotted line the sample mean minus 4 standard deviations of the worse state.
+
+.. figure:: wake_waveform.png
+
+   Wake-up from a collapsed VDDP at tt on the extracted array. ``make wake-waveform`` runs a
+   shortened copy of the wake bench, with one sleep of 200 ns in which a bench switch discharges
+   VDDP, and keeps the waveform in ``build/datasheet``. In that run the macro woke in 7.04 ns,
+   against 7.06 ns in the full wake bench, and both reads after the wake were correct.
+
+.. figure:: sleep_current.png
+
+   Sleep current against temperature from the model, with the limit of 2 µA at 85 °C.
+
+.. figure:: array_layout.png
+
+   The drawn 16 x 16 array with its three tie columns.

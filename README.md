@@ -218,6 +218,7 @@ READY VDD VDDA VSS` in `ip/fusarow.sp`. Tie VDDA to VDD.
 | READY rising to the first CLK edge | at least 1 ns |
 | EN after SLEEP rises, and while RST_N is low | low until READY is high |
 | EN, WE, A, D and SPEED to CLK rising (setup) | at least 0.8 ns, the least that a bench has used (wake, every corner); no setup sweep has been run |
+| EN, WE, A, D and SPEED after CLK rising (hold) | at least 0.3 ns, the sequencer's flow constraint; every bench holds them for 5 ns |
 
 An access that was accepted before SLEEP rose completes, and Q takes its data, before the clamps,
 isolation and header act. While you hold SLEEP high the periphery supply VDDP decays and the
@@ -235,8 +236,12 @@ its Python module, Magic and Netgen, GNU make, Python 3 with pytest, the IHP SG1
 | Command | What it does |
 |---|---|
 | `make` | Synthesises the sequencer and writes its SPICE view into `build/rtl`, draws the array into `build/layout/array.gds`, and types out the array schematic and the benches |
-| `make sim` | Runs the march at typical through `signoff sim`, once per speed, and prints its figures |
+| `make sim` | Runs the access bench at typical through `signoff sim` (writes and reads at both speeds, about 20 CPU minutes on the extracted array) and prints its figures |
 | `make test` | The unit tests, the sequencer's Icarus smoke bench on the RTL and on the netlist, then `signoff run` on `signoff/fusarow.toml` and, at the same time on three cores, on `signoff/array.toml`, whose log follows |
+| `make march` | Runs the march at typical, once per speed |
+| `make records` | Runs the model bench at ff, at ss and at tt for 1.08, 1.2 and 1.32 V, and writes the model's long records into `build/model/records` |
+| `make plots` | Runs a short wake-up from a collapsed VDDP at tt and draws the datasheet's plots into `doc/` from the last `signoff run` and the model's records (needs matplotlib) |
+| `make flow` | Takes the sequencer through the kit's stock OpenROAD flow into `build/flow` |
 | `make doc/array_layout.png` | Redraws the array and its plot |
 
 `.ci/run` installs the Debian and Python packages that the checks use when they are missing,
@@ -266,6 +271,11 @@ runs with Gear integration, KLU and `reltol=5e-4`, and the access bench with `re
 | detector | rising and falling trip of PWR_OK, hysteresis, margin over the isolation gates | all five | 4 to 5 s (by hand) |
 | array_rw | errors, reads, smallest split at SAE | all five (array configuration) | 1013 to 1398 s (by hand); 20 to 28 minutes of wall time a run in CI, three at a time beside the macro's runs |
 | rules | largest LU.b tie distance, wide-metal spacing violations | one, repeated at each corner by signoff | under 10 s |
+| model | the model's access time per speed, wake-up time and sleep current at -40, 27 and 85 °C, the transistor access time and access_fast_error_pct, and every parameter | all five | 656 to 731 s (by hand, five runs at once) |
+| model_sleep | block leakage at -40, 27 and 85 °C and the model's sleep current | ff | about 35 s (by hand) |
+| sleep_write | wrong words after SLEEP rises 0.15 ns before a write's edge | ss | 179 s (by hand) |
+| seq_tb | failures and unknown_outputs of the sequencer's logic bench, RTL and netlist | one | about 3 s (by hand) |
+| seq_flow | route_violations, setup_slack_ns, hold_slack_ns | one | 69 s wall, 87 CPU s on two threads (by hand) |
 
 The CPU times marked CI are ngspice's own analysis time, printed by `rusage` at the end of each
 run of that `.ci/run`, beside seven other runs on eight cores. Those marked by hand are the user
@@ -294,6 +304,9 @@ Each fault is a patch under `tests/faults/` that `signoff run` applies to a copy
 | colio_read_select_slip | fusarow | the read selects of the column pairs are decoded from the wrong polarity of CSEL | row column_function | caught by the column bench at every corner in `signoff sim` on a patched copy (5 wrong bits), and by row column_function in the fault check of the CI run (5 wrong bits at tt) |
 | colio_write_mux_slip | fusarow | the true bitline of column 1 is wired to the complement data line | row column_function | caught by the column bench at every corner in `signoff sim` on a patched copy (1 or 2 wrong bits), and by row column_function in the fault check of the CI run (2 wrong bits at ss) |
 | array_bitline_via_slip | array | the bitline Via1 is drawn in the q half of the cell only, so no BLB line reaches its pass gates | LVS | caught by LVS in the fault check of the array configuration in the CI run |
+| sequencer_precharge_release_slip | fusarow | the precharge release of the wake cycle takes WAKE_DONE in place of WAKE_TAIL, so after wake-up PRE_N falls before RWLOFF shows the word line off | row logic_bench | caught by row logic_bench in the fault check of a scratch configuration (1608 failed checks over both views) |
+| fusarow_header_driver_supply_slip | fusarow | the header's gate driver sits on VDDP in place of VDD, so HDR falls with VDDP in sleep and the header turns back on | row model_sleep_current | caught in `signoff sim` on a patched copy at ff (model sleep current 6503 µA) |
+| powergate_header_width_slip | fusarow | the header is drawn 200 µm wide in place of 20 µm | row model_sleep_current | listed miss on `signoff/pending`: the model's sleep current at ff rises from 1.73 to 1.86 µA in `signoff sim` on a patched copy, under the 2 µA limit |
 
 ## Files
 
@@ -302,8 +315,10 @@ Each fault is a patch under `tests/faults/` that `signoff run` applies to a copy
 | `ip/` | One block a file: bitcell, array (typed out by `scripts/gen_array.py`), rowdec, colio, senseamp, replica, powergate, and the top level |
 | `layout/array.py` | The drawn array, a KLayout script on the kit's PCells |
 | `rtl/sequencer.sv` | The sequencer |
-| `scripts/` | Sequencer build and SPICE view writer, array and bench writers |
-| `benches/` | ngspice decks. `march`, `access`, `wake`, `sleep`, `power` and `array_contents.inc` are typed out by `scripts/gen_benches.py`, `snm` and `wm` by `scripts/gen_margin_decks.py`, `array_rw` by `scripts/gen_array_rw.py` |
+| `model/fusarow.sv` | The real-number model of the macro: its equations and a behavioural macro around the sequencer |
+| `flow/` | The sequencer's run through the kit's stock OpenROAD flow: script, configuration, SDC and post-CTS step |
+| `scripts/` | Sequencer build and SPICE view writer, array and bench writers, the model bench and its records, the datasheet plots |
+| `benches/` | ngspice decks. `march`, `access`, `wake`, `sleep`, `power`, `sleep_write` and `array_contents.inc` are typed out by `scripts/gen_benches.py`, `snm` and `wm` by `scripts/gen_margin_decks.py`, `array_rw` by `scripts/gen_array_rw.py`, the `model_*` decks by `scripts/gen_model_decks.py`. The model's Icarus benches and the logic bench `seq_tb` with its script |
 | `tools/margins.py` | SNM and write-margin extraction and statistics |
 | `tools/rules.py` | The project's own measurement of LU.b and the wide-metal spacing rules on a GDS |
 | `signoff/` | The two configurations (`fusarow.toml` of kind models, `array.toml` of kind analog), the locked limits and the pending list |
