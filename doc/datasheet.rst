@@ -112,6 +112,8 @@ Timing rules
      - at least 10 ns (100 MHz)
    * - EN, WE, A, D and SPEED setup to CLK rising
      - at least 0.8 ns
+   * - EN, WE, A, D and SPEED hold after CLK rising
+     - at least 0.3 ns
    * - SLEEP rising to the next CLK rising edge that it must block
      - at least 1 ns
    * - READY rising to the first CLK rising edge
@@ -121,7 +123,8 @@ Timing rules
 
 The setup time of 0.8 ns is the least that a testbench has applied (the wake bench, at every
 corner). No setup sweep has been run, so treat it as a tested value and not as a characterised
-limit.
+limit. The hold time of 0.3 ns is the constraint under which the sequencer closes timing in the
+kit's OpenROAD flow. Every transistor bench holds the inputs for 5 ns.
 
 Operation
 ---------

@@ -8,9 +8,9 @@ from model_bench import BenchError, figures, require
 SUPPLIES = ("1.08", "1.2", "1.32")
 
 
-def run_folder(records, name, corner):
-    """The run folder of one signoff sim of the model bench."""
-    folder = records / name / "spec" / "model" / corner
+def run_folder(records, name, where):
+    """The run folder of one signoff sim of the model bench (where: the corner and its conditions)."""
+    folder = records / name / "spec" / "model" / where
     if not (folder / "command.log").is_file():
         raise BenchError(f"no model run in {folder}")
     return folder
@@ -30,7 +30,7 @@ def collect(records):
     # Tabulate access time against supply at tt
     lines = ["vdd_v,access_fast_model_ns,access_slow_model_ns,access_fast_transistor_ns,access_fast_error_pct"]
     for supply in SUPPLIES:
-        log = (run_folder(records, f"tt_{supply}", "tt") / "command.log").read_text()
+        log = (run_folder(records, f"tt_{supply}", f"tt_vdd_{supply}_vdda_{supply}") / "command.log").read_text()
         found = require(figures(log), ["access_fast_model_ns", "access_slow_model_ns", "access_fast_transistor_ns",
                                        "access_fast_error_pct"], f"the model run at tt, {supply} V")
         lines.append(",".join([supply] + [f"{value:.4f}" for value in found.values()]))

@@ -146,14 +146,15 @@ def test_model_records(tmp_path):
     fake_run(tmp_path, "ff", "ff", "", ("sleep_current.csv", "temp_c,i_sleep_ua\n85,1.7\n"))
     fake_run(tmp_path, "ss", "ss", "", ("wake_vs_vddp.csv", "vddp_start_frac,ready_ns\n0.00,6.0\n"))
     for supply, fast in (("1.08", 2.5), ("1.2", 2.0), ("1.32", 1.5)):
-        fake_run(tmp_path, f"tt_{supply}", "tt", f"access_fast_model_ns = {fast}\naccess_slow_model_ns = {2 * fast}\n"
+        fake_run(tmp_path, f"tt_{supply}", f"tt_vdd_{supply}_vdda_{supply}", f"access_fast_model_ns = {fast}\naccess_slow_model_ns = {2 * fast}\n"
                  f"access_fast_transistor_ns = {fast + 0.1}\naccess_fast_error_pct = 4\n")
     model_records.collect(tmp_path)
     rows = (tmp_path / "access_vs_supply.csv").read_text().splitlines()
     assert rows[1] == "1.08,2.5000,5.0000,2.6000,4.0000"
     assert rows[3].startswith("1.32,1.5000,3.0000")
     assert (tmp_path / "sleep_current.csv").read_text().endswith("85,1.7\n")
-    (tmp_path / "tt_1.2" / "spec" / "model" / "tt" / "command.log").write_text("access_fast_model_ns = 2\n")
+    (tmp_path / "tt_1.2" / "spec" / "model" / "tt_vdd_1.2_vdda_1.2" / "command.log").write_text(
+        "access_fast_model_ns = 2\n")
     with pytest.raises(model_bench.BenchError):
         model_records.collect(tmp_path)
 
