@@ -160,6 +160,11 @@ was accepted before SLEEP rose completes, and Q takes its data. The sequencer th
 line clamps and the isolation gates and switches the header off. VDDP decays while the array keeps
 its data on VDDA. You must hold EN low from SLEEP rising until READY is high again.
 
+A CLK edge less than 1 ns after SLEEP rises may or may not start an access, and either way no word
+is damaged. In the ``sleep_write`` bench at ss (``.ci/run`` of commit 16f7cf5, extracted array)
+SLEEP rose 0.15 ns before a write's edge. The write was accepted and completed whole, the macro
+went to sleep, and no other word changed.
+
 Wake-up
 ~~~~~~~
 
@@ -218,7 +223,7 @@ The figures are checked at five corners. Passives are the kit's typical values u
      - typical
 
 The table below gives the limits of the specification and the worst figure over the corners. The
-figures come from one ``.ci/run`` of commit e26a42f. In that run every macro bench simulates the
+figures come from one ``.ci/run`` of commit 16f7cf5. In that run every macro bench simulates the
 drawn array as its extracted layout (capacitance only) and the periphery as its schematic with
 estimated wire loads. The cell margins come from the bitcell schematic with the kit's mismatch on
 every transistor.
@@ -287,6 +292,36 @@ every transistor.
      - 236 µA
      - tt
      - extracted array
+   * - model_agreement
+     - at most 15 %
+     - 0.94 %
+     - fs
+     - model against one read on the extracted array
+   * - logic_bench
+     - 0 failures
+     - 0
+     - RTL and netlist
+     - Icarus, around the model
+   * - logic_reset
+     - 0 unknown outputs
+     - 0
+     - RTL and netlist
+     - Icarus, around the model
+   * - flow_violations
+     - 0
+     - 0
+     - routed sequencer
+     - kit's OpenROAD flow
+   * - flow_setup
+     - at least 0 ns
+     - 0.023 ns
+     - slow Liberty corner
+     - kit's OpenROAD flow, 5 % derate
+   * - flow_hold
+     - at least 0 ns
+     - 0.093 ns
+     - fast Liberty corner
+     - kit's OpenROAD flow, 5 % derate
    * - wake_stretch (stretch)
      - at most 10 ns
      - 10.58 ns
@@ -306,7 +341,7 @@ with every Q bit toggling, writes, checks that Q holds through the write, and re
 access time runs from CLK rising at the pin to the last Q bit valid. The split is the bitline
 difference at sense enable.
 
-Source: ``access`` bench, ``.ci/run`` of commit e26a42f, extracted array.
+Source: ``access`` bench, ``.ci/run`` of commit 16f7cf5, extracted array.
 
 .. list-table::
    :header-rows: 1
@@ -360,7 +395,7 @@ shift on the devices that the stored data holds on. Read SNM comes from butterfl
 write margin from bitline write-trip sweeps. Each figure is the sample mean minus 4 or 6 standard
 deviations in the worse storage state.
 
-Source: ``snm`` and ``wm`` benches, ``.ci/run`` of commit e26a42f, bitcell schematic with mismatch.
+Source: ``snm`` and ``wm`` benches, ``.ci/run`` of commit 16f7cf5, bitcell schematic with mismatch.
 
 .. list-table::
    :header-rows: 1
@@ -399,7 +434,7 @@ The wake bench wakes the macro twice, once after 1 µs of sleep and once from a 
 switch discharged during the second sleep. It reports the worse of the two. Retention is judged on
 all 256 storage nodes and on the first reads after each wake.
 
-Source: ``wake`` bench, ``.ci/run`` of commit e26a42f, extracted array.
+Source: ``wake`` bench, ``.ci/run`` of commit 16f7cf5, extracted array.
 
 .. list-table::
    :header-rows: 1
@@ -442,7 +477,7 @@ The sleep bench runs at ff, where leakage is highest. It sleeps twice for 20 µs
 larger settled current. The power bench runs at tt with alternating fast reads and writes at
 100 MHz.
 
-Source: ``sleep`` and ``power`` benches, ``.ci/run`` of commit e26a42f, extracted array.
+Source: ``sleep`` and ``power`` benches, ``.ci/run`` of commit 16f7cf5, extracted array.
 
 .. list-table::
    :header-rows: 1
@@ -466,37 +501,23 @@ Source: ``sleep`` and ``power`` benches, ``.ci/run`` of commit e26a42f, extracte
 Rows not met or not built
 -------------------------
 
-The following rows of the specification are not met or have no figure yet. Each is listed in
-``signoff/pending`` with the same reason, except the stretch row, which gates nothing.
+Every row of the specification is built and printed with a figure. The rows and the check below
+are not met. The fault is listed in ``signoff/pending`` with the same reason, and the stretch row
+gates nothing.
 
 .. list-table::
    :header-rows: 1
    :widths: 30 70
 
-   * - Row
+   * - Row or check
      - Reason
    * - wake_stretch (stretch)
      - Missed at ss, 10.58 ns against 10 ns, after three recorded attempts. It is met at tt, ff, sf
        and fs.
-   * - model_agreement
-     - The real-number SystemVerilog model of access time, wake-up time and sleep current is not
-       written yet, so there is no model bench and no agreement figure.
-   * - logic_bench
-     - The self-checking sequencer bench around the model is not written yet. An Icarus smoke
-       bench of the RTL and the netlist runs meanwhile, and it is not this row.
-   * - logic_reset
-     - The reset test of the sequencer bench is not a signoff bench yet. The Icarus smoke bench
-       starts from unknown values and finds no unknown output on the RTL or the netlist, which is
-       not this row.
-   * - flow_violations, flow_setup, flow_hold
-     - The sequencer's run through the kit's stock OpenROAD flow is not scripted yet.
-   * - model fault, logic fault
-     - The circuit fault that must move a figure of the model waits for the model, and the logic
-       fault waits for the logic bench.
-   * - SLEEP against CLK
-     - The sweep of SLEEP over ±1 ns around CLK in 20 ps steps, the transistor case at ss that
-       raises SLEEP 0.15 ns before a write, and the check of the EN rule after READY wait for the
-       logic bench.
+   * - fault powergate_header_width_slip
+     - A header drawn 200 µm wide in place of 20 µm raises the model's sleep current at ff only
+       from 1.73 to 1.86 µA (``signoff sim`` of ``model_sleep`` on a patched copy), under the
+       2 µA limit, so the row it aims at does not fail. It stays as a listed miss.
 
 Checks that do not apply
 ------------------------
@@ -512,7 +533,11 @@ The real-number model gives access time per speed, wake-up time and sleep curren
 that block simulations make at each corner. Its fast access time is compared with the transistors
 at each corner, and the specification allows at most 15 % between them.
 
-Source: ``model`` bench, not run yet.
+Source: ``model`` bench, ``.ci/run`` of commit 16f7cf5. The model's parameters come from block
+simulations with the extracted array's wire loads, and the transistor access time from one fast
+read of the whole macro with the extracted array. The wake-up time is to the first read clocked
+1 ns after READY, from a collapsed VDDP, at the corner's temperature. The sleep current is at the
+corner's process and supply and 85 °C, with VDDP collapsed.
 
 .. list-table::
    :header-rows: 1
@@ -523,49 +548,126 @@ Source: ``model`` bench, not run yet.
      - Error (%)
      - Slow access, model (ns)
      - Wake-up, model (ns)
-     - Sleep current, model (µA)
+     - Sleep current at 85 °C, model (µA)
    * - tt
-     - not run yet
-     - not run yet
-     - not run yet
-     - not run yet
-     - not run yet
-     - not run yet
+     - 1.707
+     - 1.708
+     - 0.05
+     - 2.051
+     - 6.76
+     - 0.244
    * - ss
-     - not run yet
-     - not run yet
-     - not run yet
-     - not run yet
-     - not run yet
-     - not run yet
+     - 2.801
+     - 2.804
+     - 0.09
+     - 3.343
+     - 10.22
+     - 0.028
    * - ff
-     - not run yet
-     - not run yet
-     - not run yet
-     - not run yet
-     - not run yet
-     - not run yet
+     - 1.177
+     - 1.185
+     - 0.70
+     - 1.422
+     - 5.08
+     - 1.729
    * - sf
-     - not run yet
-     - not run yet
-     - not run yet
-     - not run yet
-     - not run yet
-     - not run yet
+     - 2.165
+     - 2.166
+     - 0.07
+     - 2.595
+     - 8.10
+     - 0.351
    * - fs
-     - not run yet
-     - not run yet
-     - not run yet
-     - not run yet
-     - not run yet
-     - not run yet
+     - 2.188
+     - 2.209
+     - 0.94
+     - 2.625
+     - 8.40
+     - 0.289
+
+Sequencer logic and flow
+~~~~~~~~~~~~~~~~~~~~~~~~
+
+The logic bench ``seq_tb`` runs the sequencer's RTL and its synthesised netlist in Icarus around
+the model. It resets from unknown values, writes and reads every word at both speeds, checks the
+order of PRE_N, WLEN, the word line, SAE and RWLOFF on every access, checks that Q holds through
+writes and sleep, sleeps and wakes, and sweeps SLEEP over ±1 ns around a read's and a write's CLK
+edge in 20 ps steps. The flow check ``seq_flow`` takes the RTL through the kit's stock OpenROAD
+flow with a 10 ns clock, the pin rules as input delays and a 5 % derate, and times the routed
+block at the flow's slow (1.08 V, 125 °C) and fast (1.32 V, -40 °C) Liberty corners.
+
+Source: ``seq_tb`` and ``seq_flow`` benches, ``.ci/run`` of commit 16f7cf5.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - Value
+   * - Checks passed, RTL and netlist
+     - 4511 and 4511
+   * - Failed checks (row logic_bench)
+     - 0
+   * - Unknown outputs after reset (row logic_reset)
+     - 0
+   * - Routing violations (row flow_violations)
+     - 0
+   * - Worst setup slack, slow corner (row flow_setup)
+     - 0.023 ns
+   * - Worst hold slack, fast corner (row flow_hold)
+     - 0.093 ns
+
+Model records
+~~~~~~~~~~~~~
+
+Records too long for a CI run come from the model. ``make records`` runs the ``model`` bench at ff,
+at ss, and at tt for three supplies, and writes the records into ``build/model/records``. The
+figures below are from the ``make records`` run of commit f14cabd.
+
+Access time against supply at tt, 27 °C. The transistor figure is the single fast read of the whole
+macro that the bench makes at each supply.
+
+.. list-table::
+   :header-rows: 1
+
+   * - VDD and VDDA
+     - Fast access, model (ns)
+     - Slow access, model (ns)
+     - Fast access, transistors (ns)
+     - Error (%)
+   * - 1.08 V
+     - 2.166
+     - 2.596
+     - 2.189
+     - 1.07
+   * - 1.20 V
+     - 1.707
+     - 2.051
+     - 1.708
+     - 0.05
+   * - 1.32 V
+     - 1.409
+     - 1.697
+     - 1.409
+     - 0.01
+
+Wake-up time to READY at ss, -40 °C, against the VDDP left when SLEEP falls. A collapsed VDDP gives
+6.42 ns and a VDDP at 60 % of VDD gives 6.00 ns, because the header's RC ramp from a higher start
+saves only the early part of the ramp, and the replica-only cycle and the handshake take 4.8 ns of
+the total at that corner. Add 1 ns and the fast access time for the first read.
+
+Sleep current at ff, 1.32 V, against temperature: 0.052 µA at -40 °C, 0.233 µA at 25 °C,
+0.529 µA at 50 °C and 1.729 µA at 85 °C (plot below). The model holds VDDP at 0 V in sleep, where
+the header leaks most, so it reads above the ``sleep`` bench's 1.569 µA at 85 °C, which lets VDDP
+settle at 0.178 V.
 
 Plots
 -----
 
 ``make plots`` draws the first four plots with ``scripts/plot_datasheet.py`` from the last
 signoff run in ``build/signoff/fusarow``, the model's records in ``build/model/records`` and the
-wake-up waveform run. ``make doc/array_layout.png`` draws the last one.
+wake-up waveform run. The plots here were drawn from the ``.ci/run`` of commit 16f7cf5, the
+``make records`` run of commit f14cabd and a ``make wake-waveform`` run of commit 16f7cf5.
+``make doc/array_layout.png`` draws the last one.
 
 .. figure:: access_time.png
 
@@ -587,8 +689,9 @@ wake-up waveform run. ``make doc/array_layout.png`` draws the last one.
 
 .. figure:: sleep_current.png
 
-   Sleep current against temperature from the model, with the limit of 2 µA at 85 °C.
+   Sleep current against temperature from the model at ff and 1.32 V, with VDDP collapsed, and
+   the limit of 2 µA at 85 °C.
 
 .. figure:: array_layout.png
 
-   The drawn 16 x 16 array with its three tie columns.
+   The drawn 16 x 16 array with its three tie columns, from ``layout/array.py``.

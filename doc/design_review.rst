@@ -242,9 +242,10 @@ Layout plan
      - The CI budget did not close.
      - medium to high
      - Faults aim at the shortest bench, the mismatch row uses two samples at two corners, and
-       the budget is rebased on an extracted ``access`` run at ss. Not closed: the CI of e26a42f
-       took 87 minutes of wall time and 489 CPU minutes on eight cores, with the two march runs
-       as its tail.
+       the budget is rebased on an extracted ``access`` run at ss. Not closed: the CI of 16f7cf5,
+       with the model, took 91 minutes of wall time and 540 CPU minutes on eight cores, with the
+       two march runs as its tail (the CI of e26a42f, before the model, took 87 minutes and 489
+       CPU minutes).
      - Wall and CPU time of the whole CI in the README.
    * - L4
      - A bench cannot keep only the critical row and column.
@@ -276,7 +277,8 @@ same way, and these cases were found while they were built.
        array line, and its leakage from each block on its own supply. Only the one fast read it
        is judged against runs on the whole extracted macro.
      - Row ``model_agreement`` from the ``model`` bench at every corner, which prints both
-       access times and every parameter.
+       access times and every parameter. In the CI of 16f7cf5 the two agreed within 0.05 to
+       0.94 %.
    * - M2
      - With VDDP held at 0 V, a block that draws crowbar current only with VDDP mid-rail adds
        nothing to the model's sleep current.

@@ -364,7 +364,7 @@ Hold missed on the sampled inputs in the flow
    left it, since the same endpoint had only 0.02 ns of setup slack. The pin rules had no hold
    time. Fix: a hold time of 0.3 ns on EN, WE, A, D and SPEED (every bench holds them for at least
    5 ns), given to the flow as the minimum input delay. Setup slack 0.023 ns and hold slack
-   0.093 ns followed. The SLEEP and WLEN exceptions of the SDC were written after negative slack
+   0.093 ns followed, by hand and in the CI of 16f7cf5. The SLEEP and WLEN exceptions of the SDC were written after negative slack
    showed on those paths, and each carries its reason from the logic.
 
 Model

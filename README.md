@@ -42,9 +42,10 @@ sg13g2_stdcell at build time and simulated as transistors in every macro bench.
 
 ## Results
 
-The figures below come from one `.ci/run` on a clean clone of commit e26a42f, with `../shared`
-beside it and an empty HOME, on eight cores. It ended with exit 0: SIGNOFF OPEN for the macro
-(every failing item is on `signoff/pending`) and SIGNOFF PASS for the array. Every macro bench in
+The figures below come from one `.ci/run` on a clean clone of commit 16f7cf5, with `../shared`
+beside it and an empty HOME, on eight cores. It ended with exit 0: SIGNOFF OPEN for the macro,
+whose 33 specification items all passed and whose one failing item is the listed fault miss on
+`signoff/pending`, and SIGNOFF PASS for the array. Every macro bench in
 it simulates the array as its extracted layout (capacitance only) and every other block as its
 schematic, with the kit's devices and estimated wire loads outside the array. signoff's report
 labels these rows "on the schematic", because the periphery has no layout. The cell margin rows
@@ -65,9 +66,12 @@ run the halfcell schematic, as the specification asks.
 | retention | 1 | 1 | every corner | wake | met, extracted array |
 | sleep_current | at most 2 uA | 1.569 uA | ff | sleep | met, extracted array |
 | supply_current | at most 400 uA | 236 uA | tt | power | met, extracted array |
-| model_agreement | at most 15 % | none | | model | not built, pending |
-| logic_bench, logic_reset | 0 | none | | seq_tb | not built, pending |
-| flow_violations, flow_setup, flow_hold | 0, 0 ns, 0 ns | none | | seq_flow | not built, pending |
+| model_agreement | at most 15 % | 0.94 % | fs | model | met, model from block simulations against one read of the macro, extracted array |
+| logic_bench | 0 failures | 0 | RTL and netlist | seq_tb | met, Icarus around the model |
+| logic_reset | 0 unknown outputs | 0 | RTL and netlist | seq_tb | met, Icarus around the model |
+| flow_violations | 0 | 0 | | seq_flow | met, routed sequencer |
+| flow_setup | at least 0 ns | 0.023 ns | slow Liberty corner, 1.08 V, 125 °C | seq_flow | met, routed sequencer |
+| flow_hold | at least 0 ns | 0.093 ns | fast Liberty corner, 1.32 V, -40 °C | seq_flow | met, routed sequencer |
 | wake_stretch (stretch) | at most 10 ns | 10.58 ns | ss | wake | missed at ss after three recorded attempts, met at tt, ff, sf and fs |
 | rsnm_6sigma (stretch) | at least 0 mV | 28.9 mV | ff, sample 2 | snm | met, schematic with mismatch |
 | array_function (array) | 0 errors | 0 | every corner | array_rw | met, extracted array |
@@ -95,6 +99,8 @@ These rows are the project's own (`doc/design_review.rst`).
 | detector_hysteresis | at least 100 mV | 323 mV | fs | detector | met, schematic |
 | column_function | 0 errors | 0 | every corner | column | met, schematic |
 | function_mismatch | 0 errors | 0 | ss and sf, 2 samples each | access | met, extracted array with mismatch |
+| sleep_before_write | 0 wrong words | 0 (the word was written whole) | ss | sleep_write | met, extracted array |
+| model_sleep_current | at most 2 µA | 1.729 µA | ff, 85 °C | model_sleep | met, model from block simulations |
 | lub_tie_distance (array) | at most 20 µm | 8.017 µm | | rules | met, drawn array |
 | wide_metal_spacing (array) | 0 | 0 | | rules | met, drawn array |
 
@@ -159,9 +165,38 @@ sleep bench at ff sleeps twice and reports the larger settled current: 1.503 µA
 after a read, 1.569 µA with Q all zeros after a write of ones. VDDP settles at 0.178 V and
 drifts by 0.047 mV/µs over the last 2 µs of each 20 µs sleep.
 
-What is not built yet is listed with its reason in `signoff/pending`, which `signoff run` prints:
-the real-number model, the logic bench and the flow of the sequencer, and the model and logic
-faults.
+Every row of the specification is built and has a figure. `signoff/pending`, which `signoff run`
+prints, holds one item: the planted fault `powergate_header_width_slip`, which its row does not
+catch (see Planted faults).
+
+### Model
+
+The model's figures come from the `model` bench of the same run. Its parameters come from block
+simulations with the extracted array's wire loads, and the transistor access time from one fast
+read of the whole macro on the extracted array. The wake-up time runs from SLEEP falling, with
+VDDP collapsed, to the first read clocked 1 ns after READY, and the sleep current is at 85 °C.
+
+| Corner | Fast access, model | Fast access, transistors | access_fast_error_pct | Slow access, model | Wake-up, model | Sleep current, model, 85 °C |
+|---|---|---|---|---|---|---|
+| tt | 1.707 ns | 1.708 ns | 0.05 | 2.051 ns | 6.76 ns | 0.244 µA |
+| ss | 2.801 ns | 2.804 ns | 0.09 | 3.343 ns | 10.22 ns | 0.028 µA |
+| ff | 1.177 ns | 1.185 ns | 0.70 | 1.422 ns | 5.08 ns | 1.729 µA |
+| sf | 2.165 ns | 2.166 ns | 0.07 | 2.595 ns | 8.10 ns | 0.351 µA |
+| fs | 2.188 ns | 2.209 ns | 0.94 | 2.625 ns | 8.40 ns | 0.289 µA |
+
+The single read of the model bench follows a read of the inverse word, where the access bench's
+timed read follows writes, so its transistor figure at ss is 2.80 ns against the access bench's
+2.90 ns. The model's sleep current holds VDDP at 0 V, where the header leaks most, so at ff it
+reads 1.729 µA against the sleep bench's 1.569 µA with VDDP settled. `doc/datasheet.rst` gives the
+model's records (sleep current against temperature, wake-up against the VDDP left, access time
+against supply).
+
+### Sequencer logic and flow
+
+`seq_tb` passed 4511 checks on the RTL and 4511 on the netlist, with no failure and no unknown
+output after reset. `seq_flow` routed the sequencer (144 kit cells) with no violation, with a
+worst setup slack of 0.023 ns at the slow Liberty corner (1.08 V, 125 °C) and a worst hold slack
+of 0.093 ns at the fast one (1.32 V, -40 °C), both with the 5 % derate.
 
 
 ## The drawn array
@@ -191,6 +226,29 @@ only), summed over the capacitors of each net, with coupling counted in full.
 About a third of a bitline's wire is coupling to the line of the mirrored neighbour column. The
 replica bitline carries 19 fF and the replica word line 28 fF, so that both follow the extracted
 array (see `doc/failures.rst`).
+
+## The model
+
+`model/fusarow.sv` is a real-number SystemVerilog model of the macro with the pins of
+`ip/fusarow.sp`. Its package holds the equations. The fast and slow access times are the sums of
+the stage delays of the access sequence (CLK to the capture flops and PRE_N, to WLEN at the
+decoder, to the far word line, to SAE for the selected speed, to the output latch, to Q). The
+wake-up time to READY is the header's turn-on plus the VDDP ramp to PWR_OK plus the replica-only
+cycle plus the handshake to READY, and the first read adds 1 ns and the fast access. The sleep
+current is the sum of each block's leakage, the cell's 256 times and the column block's and
+sense amplifier's eight times. Delays are interpolated linearly in temperature between -40, 27
+and 85 °C and leakage on a log scale. Around these equations a behavioural macro holds the
+sequencer (RTL or netlist) and the array's contents and applies the same delays, so the logic
+bench runs on it.
+
+The `model` bench takes the parameters from block simulations at the corner being judged, through
+signoff's header and netlist: a deck of the periphery with the far row and the far bit's two
+columns of cells and the extracted wire load of every array line (woken from a collapsed VDDP,
+then a slow and a timed fast read, or the wake-up alone at the other two temperatures), and a
+deck of each block on its own supply in sleep with VDDP collapsed. It writes the parameter file,
+runs the model in Icarus, and reads once at fast speed on the whole macro with the extracted array
+to print `access_fast_error_pct`. The `model_sleep` bench runs only the leakage decks and the
+sleep equation. `make records` writes the model's long records into `build/model/records`.
 
 ## Using the macro
 
@@ -260,22 +318,22 @@ runs with Gear integration, KLU and `reltol=5e-4`, and the access bench with `re
 
 | Bench | Figures | Corners | CPU time of one run |
 |---|---|---|---|
-| access | t_fast_ns, t_slow_ns, split_slow_mv, errors, split_gain, wl_sae_ratio and the precharge gaps | all five, and ss and sf with two mismatch samples | 993 to 1284 s, mismatch samples 752 to 898 s (CI) |
-| march | errors, over 32 writes, 32 reads and 4 writes and reads of the inverse | tt, once per speed | 2959 and 3023 s (CI); about 1360 s on the schematic |
+| access | t_fast_ns, t_slow_ns, split_slow_mv, errors, split_gain, wl_sae_ratio and the precharge gaps | all five, and ss and sf with two mismatch samples | 1045 to 1241 s, mismatch samples 713 to 783 s (CI) |
+| march | errors, over 32 writes, 32 reads and 4 writes and reads of the inverse | tt, once per speed | 2603 and 2806 s (CI); about 1360 s on the schematic |
 | snm | rsnm_m4s_mv, rsnm_m6s_mv, distributions | all five, two samples | 23 to 30 s (schematic, before this landing) |
 | wm | wm_m4s_mv, distributions | all five, two samples | 300 to 393 s (by hand) |
-| wake | t_wake_ns, retained, sleep_read_errors, first_read_errors, ready_order, wake_cycle | all five | 1284 to 1414 s (CI) |
-| sleep | i_sleep_ua in two held states, settled VDDP and its drift | ff | 878 s (CI) |
-| power | i_supply_ua | tt | 656 s (CI) |
+| wake | t_wake_ns, retained, sleep_read_errors, first_read_errors, ready_order, wake_cycle | all five | 1210 to 1378 s (CI) |
+| sleep | i_sleep_ua in two held states, settled VDDP and its drift | ff | 896 s (CI) |
+| power | i_supply_ua | tt | 737 s (CI) |
 | column | errors, split, SAE to Q, Q held through writes | all five | 18 to 30 s (by hand) |
 | detector | rising and falling trip of PWR_OK, hysteresis, margin over the isolation gates | all five | 4 to 5 s (by hand) |
 | array_rw | errors, reads, smallest split at SAE | all five (array configuration) | 1013 to 1398 s (by hand); 20 to 28 minutes of wall time a run in CI, three at a time beside the macro's runs |
 | rules | largest LU.b tie distance, wide-metal spacing violations | one, repeated at each corner by signoff | under 10 s |
-| model | the model's access time per speed, wake-up time and sleep current at -40, 27 and 85 °C, the transistor access time and access_fast_error_pct, and every parameter | all five | 656 to 731 s (by hand, five runs at once) |
-| model_sleep | block leakage at -40, 27 and 85 °C and the model's sleep current | ff | about 35 s (by hand) |
-| sleep_write | wrong words after SLEEP rises 0.15 ns before a write's edge | ss | 179 s (by hand) |
+| model | the model's access time per speed, wake-up time and sleep current at -40, 27 and 85 °C, the transistor access time and access_fast_error_pct, and every parameter | all five | 725 to 898 s over its eight decks (CI) |
+| model_sleep | block leakage at -40, 27 and 85 °C and the model's sleep current | ff | 40 s (CI) |
+| sleep_write | wrong words after SLEEP rises 0.15 ns before a write's edge | ss | 266 s (CI) |
 | seq_tb | failures and unknown_outputs of the sequencer's logic bench, RTL and netlist | one | about 3 s (by hand) |
-| seq_flow | route_violations, setup_slack_ns, hold_slack_ns | one | 69 s wall, 87 CPU s on two threads (by hand) |
+| seq_flow | route_violations, setup_slack_ns, hold_slack_ns | one | about 2 minutes of wall time on two threads (CI); 69 s wall and 87 CPU s alone (by hand) |
 
 The CPU times marked CI are ngspice's own analysis time, printed by `rusage` at the end of each
 run of that `.ci/run`, beside seven other runs on eight cores. Those marked by hand are the user
@@ -283,17 +341,18 @@ time of `signoff sim` runs of the same decks, taken with `/usr/bin/time` on the 
 machine while the design was built. The extracted array makes a macro run about 1.5 times as
 long as on the schematic (access at tt: 578 against 374 CPU seconds, each beside other runs).
 
-The `.ci/run` of commit e26a42f started at 00:10 on eight cores, on a clean clone with an empty
-HOME and nothing else running, and ended with exit 0 after 5242 s (87 minutes) of wall time and
-489 CPU minutes (user 488.5, system 0.9). That is over the plan's budget of 60 minutes of wall
+The `.ci/run` of commit 16f7cf5 started at 04:37 on eight cores, on a clean clone with an empty
+HOME and nothing else running, and ended with exit 0 after 5482 s (91 minutes) of wall time and
+540 CPU minutes (user 538.9, system 1.1). That is over the plan's budget of 60 minutes of wall
 time and about 250 CPU minutes, and inside the 120-minute limit of a landing. The array
-configuration took about 50 minutes beside the macro's (spec check 2937 s, mostly the five
-`array_rw` runs). In the macro configuration the spec check took 5129 s and the fault check 92 s.
-The two march runs are the tail: signoff queues the runs in the order of the locked rows, so they
-started 24 and 35 minutes into the macro's spec check and ran about 50 minutes each. Every
-other run had ended 28 minutes before the second march run did. The CI before it, of commit
-09cc853, failed after 6308 s because three `array_rw` runs passed signoff's default 30-minute
-time-out (`doc/failures.rst`); that bench now has an 80-minute time-out.
+configuration took about 48 minutes beside the macro's (spec check 2829 s, mostly the five
+`array_rw` runs). In the macro configuration the spec check took 5319 s and the fault check
+137 s. The two march runs are the tail: signoff queues the runs in the order of the locked rows,
+and the five `model` runs come before the march, so the march runs started about 40 minutes into
+the run and ended 84 and 89 minutes into it. The CI of commit e26a42f, before the model, took
+5242 s and 489 CPU minutes. The CI of commit 09cc853 failed after 6308 s because three `array_rw`
+runs passed signoff's default 30-minute time-out (`doc/failures.rst`); that bench now has an
+80-minute time-out.
 
 ## Planted faults
 
@@ -304,9 +363,9 @@ Each fault is a patch under `tests/faults/` that `signoff run` applies to a copy
 | colio_read_select_slip | fusarow | the read selects of the column pairs are decoded from the wrong polarity of CSEL | row column_function | caught by the column bench at every corner in `signoff sim` on a patched copy (5 wrong bits), and by row column_function in the fault check of the CI run (5 wrong bits at tt) |
 | colio_write_mux_slip | fusarow | the true bitline of column 1 is wired to the complement data line | row column_function | caught by the column bench at every corner in `signoff sim` on a patched copy (1 or 2 wrong bits), and by row column_function in the fault check of the CI run (2 wrong bits at ss) |
 | array_bitline_via_slip | array | the bitline Via1 is drawn in the q half of the cell only, so no BLB line reaches its pass gates | LVS | caught by LVS in the fault check of the array configuration in the CI run |
-| sequencer_precharge_release_slip | fusarow | the precharge release of the wake cycle takes WAKE_DONE in place of WAKE_TAIL, so after wake-up PRE_N falls before RWLOFF shows the word line off | row logic_bench | caught by row logic_bench in the fault check of a scratch configuration (1608 failed checks over both views) |
-| fusarow_header_driver_supply_slip | fusarow | the header's gate driver sits on VDDP in place of VDD, so HDR falls with VDDP in sleep and the header turns back on | row model_sleep_current | caught in `signoff sim` on a patched copy at ff (model sleep current 6503 µA) |
-| powergate_header_width_slip | fusarow | the header is drawn 200 µm wide in place of 20 µm | row model_sleep_current | listed miss on `signoff/pending`: the model's sleep current at ff rises from 1.73 to 1.86 µA in `signoff sim` on a patched copy, under the 2 µA limit |
+| sequencer_precharge_release_slip | fusarow | the precharge release of the wake cycle takes WAKE_DONE in place of WAKE_TAIL, so after wake-up PRE_N falls before RWLOFF shows the word line off | row logic_bench | caught by row logic_bench in the fault check of the CI run (1608 failed checks over both views) |
+| fusarow_header_driver_supply_slip | fusarow | the header's gate driver sits on VDDP in place of VDD, so HDR falls with VDDP in sleep and the header turns back on | row model_sleep_current | caught by row model_sleep_current in the fault check of the CI run (model sleep current 6503 µA at ff, with VDDP held at 0 V and the header on) |
+| powergate_header_width_slip | fusarow | the header is drawn 200 µm wide in place of 20 µm | row model_sleep_current | listed miss on `signoff/pending`: in the fault check of the CI run the model's sleep current at ff rose from 1.729 to 1.862 µA, under the 2 µA limit |
 
 ## Files
 
