@@ -3,7 +3,6 @@
 
 package fusarow_model;
 
-  localparam int WORDS = 32;
   localparam int CELLS = 256;
   localparam int BITS = 8;
 

@@ -4,7 +4,8 @@ import sys
 from pathlib import Path
 
 from gen_array import COLUMNS, ROWS, storage_node
-from gen_benches import BITS, Bench, checkerboard, column_of, row_of
+from gen_benches import BITS, Bench, checkerboard
+from model_bench import BenchError, subckt_block
 
 ROOT = Path(__file__).resolve().parent.parent
 FIRST_EDGE = 14.0  # ns, READY after reset comes before 10 ns at ss
@@ -14,28 +15,17 @@ WAKE_FIRST_EDGE = SLEEP_END + 11.0
 PERIOD = 10.0      # ns, the least CLK period of the pin rules
 RESET_END = 0.5    # ns
 FAR, NEAR = 31, 30
-TEMPERATURES = (-40, 27, 85)
 KEPT_ROW = ROWS - 1
 KEPT_COLUMNS = (2 * BITS - 2, 2 * BITS - 1)
 
 
-def top_level(name, array):
-    """The macro's top level from ip/fusarow.sp, renamed, with its array instance pointing at array."""
-    lines, inside = [], False
-    for line in (ROOT / "ip" / "fusarow.sp").read_text().splitlines():
-        if line.lower().startswith(".subckt fusarow "):
-            inside = True
-            line = line.replace(".subckt fusarow ", f".subckt {name} ", 1)
-        if inside:
-            if line.startswith("XARRAY "):
-                line = line.rsplit(" ", 1)[0] + f" {array}"
-            lines.append(line)
-        if inside and line.lower().startswith(".ends"):
-            lines[-1] = f".ends {name}"
-            break
-    if not lines or not lines[-1].startswith(".ends"):
-        raise SystemExit("gen_model_decks: no .subckt fusarow in ip/fusarow.sp")
-    return lines
+def top_level(array):
+    """The macro's top level from ip/fusarow.sp, with its array instance pointing at array."""
+    try:
+        lines = subckt_block((ROOT / "ip" / "fusarow.sp").read_text(), "fusarow")
+    except BenchError as error:
+        raise SystemExit(f"gen_model_decks: ip/fusarow.sp: {error}")
+    return [line.rsplit(" ", 1)[0] + f" {array}" if line.startswith("XARRAY ") else line for line in lines]
 
 
 def kept_cells():
@@ -167,7 +157,7 @@ def path(reads):
         bench.control.append('echo "errors = $&errors"')
         stop = bench.edge(2)
     text = bench.text(stop)
-    top = top_level("fusarow", "array_path")
+    top = top_level("array_path")
     return self_contained(text, top)
 
 
@@ -182,14 +172,14 @@ def read():
     bench.idle(2)
     bench.q_time(1, "fast")
     bench.control += ['echo "t_read_fast_ns = $&fast_ns"', 'echo "errors = $&errors"']
-    return self_contained(bench.text(bench.edge(2)), top_level("fusarow", "array"))
+    return self_contained(bench.text(bench.edge(2)), top_level("array"))
 
 
 def drivers():
     """The control-line drivers of the top level, on the sequencer's supply source or on VDDP as drawn there."""
     supplies = {"VDD": "vdd_seq", "VDDP": "vddp", "VSS": "0"}
     lines = ["* control-line drivers of the top level, as in ip/fusarow.sp, counted with the sequencer"]
-    for line in top_level("fusarow", "array"):
+    for line in top_level("array"):
         words = line.split()
         if not words or not words[0].startswith("XB"):
             continue

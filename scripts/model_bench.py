@@ -150,13 +150,14 @@ class Runner:
         self.header = header
         self.netlist_text = netlist.read_text()
         self.netlist = netlist
+        self.defined = defined_cells(self.netlist_text)
         if not os.environ.get("SPICE_USERINIT_DIR"):
             raise BenchError("SPICE_USERINIT_DIR is not set, so ngspice would load no device models")
 
     def run(self, deck, temp, tag):
         body = (ROOT / "benches" / f"{deck}.sp").read_text()
         title, rest = body.split("\n", 1)
-        extra = kit_cells([body], defined_cells(self.netlist_text))
+        extra = kit_cells([body], self.defined)
         text = f"{title} at {temp:g} C\n" + header_at(self.header, temp) + f".include {self.netlist}\n" + extra + rest
         path = self.folder / f"{tag}.sp"
         path.write_text(text)
@@ -233,8 +234,6 @@ def model(runner, folder, corner, temp):
         for name, value in require(found, WAKE, f"{deck} at {at:g} C").items():
             values[f"{name}_{suffix}"] = value
     values.update(leakage_parameters(runner))
-    for suffix in TEMPERATURES:
-        values[f"t_header_on_ns_{suffix}"] = values.pop(f"t_header_on_ns_{suffix}")
 
     # Run the model on them
     parameters = folder / "model_parameters.txt"
