@@ -2,8 +2,7 @@
 
 CONFIG := signoff/fusarow.toml
 BUILD := build
-GENERATED := ip/array.sp benches/array_contents.inc benches/march.sp benches/access.sp benches/wake.sp benches/sleep.sp benches/power.sp \
-  benches/snm.sp benches/wm.sp benches/array_rw.sp benches/sleep_write.sp $(MODEL_DECKS)
+GENERATED := ip/array.sp benches/array_contents.inc benches/array_rw_contents.inc benches/snm.sp benches/wm.sp benches/wm_cells.inc $(MODEL_DECKS)
 MODEL_DECKS := benches/model_path.sp benches/model_wake.sp benches/model_read.sp benches/model_leak.sp
 
 .PHONY: all sim march records plots wake-waveform flow test unit logic signoff clean
@@ -23,25 +22,19 @@ $(BUILD)/layout/array.gds: layout/array.py
 doc/array_layout.png: layout/array.py
 	$(KLAYOUT_RUN) -rd output=$(BUILD)/layout/array.gds -rd plot=$@ -r layout/array.py
 
-# typed-out array and macro benches
-ip/array.sp: scripts/gen_array.py
-	python3 scripts/gen_array.py $@
+# typed-out array, its contents at the start of the macro and array benches, and the model's decks
+ip/array.sp benches/array_contents.inc benches/array_rw_contents.inc &: scripts/gen_array.py
+	python3 scripts/gen_array.py ip/array.sp benches/array_contents.inc benches/array_rw_contents.inc
 
-benches/array_contents.inc benches/march.sp benches/access.sp benches/wake.sp benches/sleep.sp benches/power.sp benches/sleep_write.sp &: scripts/gen_benches.py scripts/gen_array.py
-	python3 scripts/gen_benches.py benches
-
-$(MODEL_DECKS) &: scripts/gen_model_decks.py scripts/gen_benches.py scripts/gen_array.py ip/fusarow.sp
+$(MODEL_DECKS) &: scripts/gen_model_decks.py scripts/gen_array.py ip/fusarow.sp
 	python3 scripts/gen_model_decks.py benches
 
-benches/array_rw.sp: scripts/gen_array_rw.py
-	python3 scripts/gen_array_rw.py $@
-
-benches/snm.sp benches/wm.sp &: scripts/gen_margin_decks.py
+benches/snm.sp benches/wm.sp benches/wm_cells.inc &: scripts/gen_margin_decks.py
 	python3 scripts/gen_margin_decks.py --out benches
 
-# access bench at typical: writes and reads at both speeds
+# access bench at typical, without mismatch: writes and reads at both speeds
 sim: all
-	signoff sim $(CONFIG) access --corner tt --out $(BUILD)/sim/access
+	signoff sim $(CONFIG) access --corner tt --samples 0 --out $(BUILD)/sim/access
 
 # march at typical, both speeds
 march: all

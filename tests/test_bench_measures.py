@@ -2,15 +2,13 @@
 import re
 import shutil
 import subprocess
-import sys
 from pathlib import Path
 
 import pytest
 
-sys.path.insert(0, str(Path(__file__).resolve().parents[1] / "scripts"))
-import gen_benches  # noqa: E402
-
+BENCHES = Path(__file__).resolve().parents[1] / "benches"
 SUPPLY = 1.2
+BITS = 8
 
 
 def pwl(points):
@@ -22,19 +20,28 @@ def step(start, level_before, level_after, at):
     return [(0, start), (at, level_before), (at + 0.05, level_after)]
 
 
-def run_deck(tmp_path, sources, control, stop=40):
-    """Run ngspice on the sources and the bench's control lines, return the printed figures."""
+def pulses(*windows):
+    """Pulses high over the given (rise, fall) windows, 50 ps edges."""
+    points = [(0, 0)]
+    for rise, fall in windows:
+        points += [(rise, 0), (rise + 0.05, SUPPLY), (fall, SUPPLY), (fall + 0.05, 0)]
+    return pwl(points)
+
+
+def run_deck(tmp_path, sources, control, stop=40, netlist=()):
+    """Run ngspice on the sources and the control lines beside copies of the bench includes."""
     if shutil.which("ngspice") is None:
         pytest.fail("ngspice is not installed")
-    lines = ["bench measure test", f"VBENCH vbench 0 {SUPPLY}"]
+    for include in list(BENCHES.glob("*.ctl")) + [BENCHES / "pins.inc"]:
+        shutil.copy(include, tmp_path / include.name)
+    lines = ["bench measure test", f".param vdd={SUPPLY}", "VBENCH vbench 0 {vdd}"] + list(netlist)
     lines += [f"V{name} {name} 0 {text}" for name, text in sources.items()]
     lines += [f"R{name} {name} 0 1meg" for name in sources]
-    lines += [f".tran 10p {stop}n", ".control", "set num_threads=1", "run",
-              "let half = 0.5 * v(vbench)[0]", "let errors = 0"] + control + [".endc", ".end"]
+    lines += [f".tran 10p {stop}n", ".control", "set num_threads=1"] + control + [".endc", ".end"]
     deck = tmp_path / "deck.sp"
     deck.write_text("\n".join(lines) + "\n")
     print(f"test_bench_measures: running ngspice on {deck}")
-    done = subprocess.run(["ngspice", "-b", str(deck)], capture_output=True, text=True, timeout=120)
+    done = subprocess.run(["ngspice", "-b", deck.name], capture_output=True, text=True, timeout=120, cwd=tmp_path)
     figures = {}
     for line in done.stdout.splitlines():
         name, equals, value = line.partition(" = ")
@@ -46,10 +53,60 @@ def run_deck(tmp_path, sources, control, stop=40):
     return figures, done.stdout + done.stderr
 
 
+def settle(control):
+    """Run first, then define half supply as the benches do."""
+    return ["run", "let supply = v(vbench)[0]", "let half = 0.5 * supply"] + control
+
+
+# input sequence
+PIN_LOADS = [f"R{pin} {pin}_src 0 1meg" for pin in
+             ["clk", "en", "we", "speed", "sleep", "rst_n"] + [f"a{i}" for i in range(5)] + [f"d{i}" for i in range(BITS)]]
+
+
+def sequence_control(probes):
+    """Two accesses in slots 0 and 2 with an idle slot between, then the pin levels at the probe times."""
+    control = ["let first_edge = 10n", "let period = 10n",
+               "compose cycle_slot values 0 2", "compose cycle_we values 1 0",
+               "compose cycle_address values 5 18", "compose cycle_data values 165 0",
+               "compose cycle_speed values 0 1", ".include sequence.ctl", "run"]
+    for name, (pin, time) in probes.items():
+        control.append(f"meas tran {name} find v({pin}_src) at={time}n")
+        control.append(f'echo "{name} = ${name}"'.replace(f"${name}", f"$&{name}"))
+    return control
+
+
+def test_sequence_shapes_every_pin(tmp_path):
+    probes = {"clk_low": ("clk", 9.9), "clk_high": ("clk", 12), "clk_fell": ("clk", 16), "clk_idle": ("clk", 22),
+              "clk_second": ("clk", 32), "clk_mid_edge": ("clk", 10.05),
+              "en_before": ("en", 4.9), "en_first": ("en", 8), "en_idle": ("en", 18), "en_second": ("en", 28),
+              "en_after": ("en", 38),
+              "we_first": ("we", 8), "we_second": ("we", 28), "speed_first": ("speed", 8), "speed_second": ("speed", 28),
+              "a0_first": ("a0", 8), "a1_first": ("a1", 8), "a2_first": ("a2", 8), "a4_first": ("a4", 8),
+              "a0_second": ("a0", 28), "a1_second": ("a1", 28), "a4_second": ("a4", 28),
+              "d0_first": ("d0", 8), "d1_first": ("d1", 8), "d5_first": ("d5", 8), "d7_first": ("d7", 8),
+              "d0_second": ("d0", 28), "rst_low": ("rst_n", 1), "rst_high": ("rst_n", 3)}
+    figures, log = run_deck(tmp_path, {}, sequence_control(probes), netlist=[".include pins.inc"] + PIN_LOADS)
+    high = {"clk_high", "clk_second", "en_first", "en_second", "we_first", "speed_second", "a0_first", "a2_first",
+            "a1_second", "a4_second", "d0_first", "d5_first", "d7_first", "rst_high"}
+    for name in probes:
+        if name == "clk_mid_edge":
+            continue
+        assert figures[name] == pytest.approx(SUPPLY if name in high else 0, abs=1e-3), (name, log)
+    # 100 ps source edges: half way up 50 ps into the edge
+    assert figures["clk_mid_edge"] == pytest.approx(SUPPLY / 2, abs=0.01), log
+
+
+def test_sequence_without_its_data_vector_fails(tmp_path):
+    control = [line for line in sequence_control({"clk_high": ("clk", 12)}) if "cycle_data" not in line]
+    figures, log = run_deck(tmp_path, {}, control, netlist=[".include pins.inc"] + PIN_LOADS)
+    assert re.search(r"(?i)error.*cycle_data", log), log
+
+
+# read checks
 def q_sources(crossings, start_levels):
     """Q bits that start at the given levels and cross at the given times (None: never)."""
     sources = {"clk": pwl([(0, 0), (10, 0), (10.05, SUPPLY)])}
-    for bit in range(gen_benches.BITS):
+    for bit in range(BITS):
         before = SUPPLY * start_levels[bit]
         after = SUPPLY - before
         at = crossings[bit]
@@ -57,11 +114,75 @@ def q_sources(crossings, start_levels):
     return sources
 
 
-def access_control(bench_cycle_edge):
-    bench = gen_benches.Bench("test")
-    bench.edge = lambda cycle: bench_cycle_edge
-    bench.q_time(0, "fast")
-    return bench.control + ['echo "t_fast_ns = $&fast_ns"']
+def read_control(accesses, start_checker=0):
+    """The read checks over accesses of (write, address, data) at a 10 ns period from 10 ns."""
+    writes, addresses, data = zip(*accesses)
+    return settle(["let first_edge = 10n", "let period = 10n",
+                   "compose cycle_we values " + " ".join(str(int(w)) for w in writes),
+                   "compose cycle_address values " + " ".join(map(str, addresses)),
+                   "compose cycle_data values " + " ".join(map(str, data)),
+                   "let cycles = length(cycle_we)", "let cycle_edge = first_edge + period * vector(cycles)",
+                   f"let start_checker = {start_checker}", ".include reads.ctl",
+                   'echo "errors = $&errors"', 'echo "reads = $&reads"'])
+
+
+def held_levels(word):
+    return [(word >> bit) & 1 for bit in range(BITS)]
+
+
+def test_read_of_the_written_word_passes(tmp_path):
+    # a write of 0xA5 to word 7 at 10 ns, then its read at 20 ns, strobed at 29 ns
+    figures, log = run_deck(tmp_path, q_sources([None] * BITS, held_levels(0xA5)),
+                            read_control([(1, 7, 0xA5), (0, 7, 0)]))
+    assert figures["errors"] == 0, log
+    assert figures["reads"] == 1, log
+
+
+@pytest.mark.parametrize("wrong_bit", [0, 7])
+def test_read_counts_one_wrong_bit(tmp_path, wrong_bit):
+    levels = held_levels(0xA5)
+    levels[wrong_bit] ^= 1
+    figures, log = run_deck(tmp_path, q_sources([None] * BITS, levels), read_control([(1, 7, 0xA5), (0, 7, 0)]))
+    assert figures["errors"] == 1, log
+
+
+def test_read_counts_every_bit_of_the_inverse(tmp_path):
+    figures, log = run_deck(tmp_path, q_sources([None] * BITS, held_levels(0x5A)),
+                            read_control([(1, 7, 0xA5), (0, 7, 0)]))
+    assert figures["errors"] == 8, log
+
+
+def test_read_expects_the_checkerboard_where_it_starts_so(tmp_path):
+    # word 2 is row 1, column 0 of each bit: all ones in the checkerboard, all zeros otherwise
+    sources = q_sources([None] * BITS, held_levels(0xFF))
+    checker, log = run_deck(tmp_path, sources, read_control([(0, 2, 0), (0, 2, 0)], start_checker=1))
+    zeros, log_zeros = run_deck(tmp_path, sources, read_control([(0, 2, 0), (0, 2, 0)], start_checker=0))
+    assert checker["errors"] == 0, log
+    assert zeros["errors"] == 16, log_zeros
+
+
+def test_q_must_hold_through_a_later_write(tmp_path):
+    # Q shows 0x0F through the read at 10 ns, then falls to 0x00 at 25 ns during the write
+    sources = q_sources([None] * BITS, held_levels(0x0F))
+    for bit in range(4):
+        sources[f"q{bit}"] = pwl(step(SUPPLY, SUPPLY, 0, 25))
+    figures, log = run_deck(tmp_path, sources, read_control([(1, 3, 0x0F), (0, 3, 0), (1, 9, 0x00)]))
+    # the read at 20 ns strobes at 29 ns, after the fall, so it counts four wrong bits, and the
+    # write at 30 ns strobes at 39 ns and counts the same four against the held word
+    assert figures["errors"] == 8, log
+
+
+def test_read_of_a_missing_q_node_fails(tmp_path):
+    sources = q_sources([None] * BITS, held_levels(0x00))
+    del sources["q3"]
+    figures, log = run_deck(tmp_path, sources, read_control([(0, 0, 0), (0, 0, 0)]))
+    assert re.search(r"(?i)error.*q3", log), log
+
+
+# access time
+def access_control(after):
+    return settle([f"let after = {after}n", "meas tran clk_rise when v(clk)=half rise=1", ".include qtime.ctl",
+                   "let t_fast_ns = (q_last - clk_rise) * 1e9", 'echo "t_fast_ns = $&t_fast_ns"'])
 
 
 def test_access_time_takes_the_last_bit(tmp_path):
@@ -78,78 +199,29 @@ def test_access_time_with_the_last_bit_first(tmp_path):
 
 
 def test_access_time_ignores_moves_before_the_edge(tmp_path):
-    sources = q_sources([12.0] * gen_benches.BITS, [0] * gen_benches.BITS)
+    sources = q_sources([12.0] * BITS, [0] * BITS)
     sources["q2"] = pwl([(0, 0), (5, 0), (5.05, SUPPLY), (12, SUPPLY), (12.05, 0)])
     figures, log = run_deck(tmp_path, sources, access_control(10))
     assert figures["t_fast_ns"] == pytest.approx(2.0, abs=0.02), log
 
 
 def test_a_bit_that_never_moves_fails_the_time(tmp_path):
-    crossings = [11.0] * gen_benches.BITS
+    crossings = [11.0] * BITS
     crossings[5] = None
-    figures, log = run_deck(tmp_path, q_sources(crossings, [0] * gen_benches.BITS), access_control(10))
+    figures, log = run_deck(tmp_path, q_sources(crossings, [0] * BITS), access_control(10))
     assert figures["t_fast_ns"] > 1e8, log
 
 
-def read_control(expect, at):
-    bench = gen_benches.Bench("test")
-    bench.check_q(at, expect, "r")
-    return bench.control + ['echo "errors = $&errors"']
-
-
-@pytest.mark.parametrize("wrong_bit", [0, 7])
-def test_errors_count_one_wrong_bit(tmp_path, wrong_bit):
-    levels = [(0xA5 >> bit) & 1 for bit in range(gen_benches.BITS)]
-    levels[wrong_bit] ^= 1
-    figures, log = run_deck(tmp_path, q_sources([None] * gen_benches.BITS, levels), read_control(0xA5, 20))
-    assert figures["errors"] == 1, log
-
-
-def test_errors_zero_on_the_expected_word(tmp_path):
-    levels = [(0x3C >> bit) & 1 for bit in range(gen_benches.BITS)]
-    figures, log = run_deck(tmp_path, q_sources([None] * gen_benches.BITS, levels), read_control(0x3C, 20))
-    assert figures["errors"] == 0, log
-
-
-def test_errors_count_every_bit_of_the_inverse(tmp_path):
-    levels = [((0x3C ^ 0xFF) >> bit) & 1 for bit in range(gen_benches.BITS)]
-    figures, log = run_deck(tmp_path, q_sources([None] * gen_benches.BITS, levels), read_control(0x3C, 20))
-    assert figures["errors"] == 8, log
-
-
-def test_a_missing_q_node_gives_no_figure(tmp_path):
-    sources = q_sources([None] * gen_benches.BITS, [0] * gen_benches.BITS)
-    del sources["q3"]
-    figures, log = run_deck(tmp_path, sources, read_control(0x00, 20))
-    # ngspice goes on after the failed measure, so the error line is what voids the run
-    assert re.search(r"(?i)error.*r_q3", log), log
-
-
-def test_checkerboard_alternates_neighbours():
-    for word in range(gen_benches.WORDS):
-        row, column = gen_benches.row_of(word), gen_benches.column_of(word, 0)
-        data = gen_benches.checkerboard(word)
-        assert data in (0x00, 0xFF)
-        assert (data & 1) == (row + column) % 2
-    assert gen_benches.checkerboard(0) != gen_benches.checkerboard(1)
-    assert gen_benches.checkerboard(0) != gen_benches.checkerboard(2)
-
-
+# sequence edges and precharge gaps
 def gap_control():
-    bench = gen_benches.Bench("test")
-    bench.sequence_edges("fast", 5)
-    bench.sequence_edges("slow", 25)
-    bench.precharge_gaps("fast", "slow")
-    return bench.control + ['echo "pre_after_wl_ns = $&pre_after_wl_ns"', 'echo "pre_after_sae_ns = $&pre_after_sae_ns"',
-                            'echo "pre_before_wl_ns = $&pre_before_wl_ns"', 'echo "wl_sae_fast = $&fast_wl_sae_ns"']
-
-
-def pulses(*windows):
-    """Pulses high over the given (rise, fall) windows, 50 ps edges."""
-    points = [(0, 0)]
-    for rise, fall in windows:
-        points += [(rise, 0), (rise + 0.05, SUPPLY), (fall, SUPPLY), (fall + 0.05, 0)]
-    return pwl(points)
+    lines = ["let wl_half = v(xdut.wl15) - half", "let sae_half = v(xdut.sae) - half",
+             "let pre_half = v(xdut.pre_n) - half",
+             "let pre_after_wl_ns = 1e3", "let pre_after_sae_ns = 1e3", "let pre_before_wl_ns = 1e3"]
+    for after in (5, 25):
+        lines += [f"let after = {after}n", ".include edges.ctl", f"let wl_sae_{after} = wl_sae_ns"]
+    return settle(lines + ['echo "pre_after_wl_ns = $&pre_after_wl_ns"', 'echo "pre_after_sae_ns = $&pre_after_sae_ns"',
+                           'echo "pre_before_wl_ns = $&pre_before_wl_ns"', 'echo "wl_sae_fast = $&wl_sae_5"',
+                           'echo "wl_sae_slow = $&wl_sae_25"'])
 
 
 def sequence_sources(wl_fall, sae_fall, pre_fall):
@@ -162,11 +234,12 @@ def sequence_sources(wl_fall, sae_fall, pre_fall):
 def test_precharge_gaps_take_the_worse_access(tmp_path):
     sources = sequence_sources(wl_fall=(8.0, 28.0), sae_fall=(8.2, 28.4), pre_fall=(8.6, 28.5))
     figures, log = run_deck(tmp_path, sources, gap_control())
-    # fast: 0.6 and 0.4 ns; slow: 0.5 and 0.1 ns
+    # first access: 0.6 and 0.4 ns; second: 0.5 and 0.1 ns
     assert figures["pre_after_wl_ns"] == pytest.approx(0.5, abs=0.01), log
     assert figures["pre_after_sae_ns"] == pytest.approx(0.1, abs=0.01), log
     assert figures["pre_before_wl_ns"] == pytest.approx(0.5, abs=0.01), log
     assert figures["wl_sae_fast"] == pytest.approx(0.3, abs=0.01), log
+    assert figures["wl_sae_slow"] == pytest.approx(0.6, abs=0.01), log
 
 
 def test_precharge_gaps_with_the_worse_access_first(tmp_path):
@@ -183,64 +256,8 @@ def test_precharge_before_the_word_line_falls_is_negative(tmp_path):
     assert figures["pre_after_sae_ns"] == pytest.approx(-0.5, abs=0.01), log
 
 
-def ready_control():
-    bench = gen_benches.Bench("test")
-    bench.control += ["let ready_order = 1", "let wake_cycle = 1"]
-    bench.ready_check("one", 2, 39)
-    return bench.control + ['echo "ready_order = $&ready_order"', 'echo "wake_cycle = $&wake_cycle"']
-
-
-def wake_sources(done, ready_at, rwloff_low=(), pre_high=()):
-    sources = {"xdut.done": pulses(*done), "xdut.rwloff": pwl([(0, SUPPLY)]), "xdut.pre_n": pulses(*pre_high),
-               "ready": pwl([(0, 0)] if ready_at is None else step(0, 0, SUPPLY, ready_at))}
-    if rwloff_low:
-        (fall, rise), = rwloff_low
-        sources["xdut.rwloff"] = pwl([(0, SUPPLY), (fall, SUPPLY), (fall + 0.05, 0), (rise, 0), (rise + 0.05, SUPPLY)])
-    return sources
-
-
-def test_ready_after_a_replica_cycle_passes(tmp_path):
-    sources = wake_sources(done=[(10, 11)], ready_at=12, rwloff_low=[(9, 10.5)], pre_high=[(8.5, 10.8)])
-    figures, log = run_deck(tmp_path, sources, ready_control())
-    assert figures["ready_order"] == 1, log
-    assert figures["wake_cycle"] == 1, log
-
-
-def test_ready_while_done_is_high_fails_the_order(tmp_path):
-    sources = wake_sources(done=[(10, 13)], ready_at=12)
-    figures, log = run_deck(tmp_path, sources, ready_control())
-    assert figures["ready_order"] == 0, log
-    assert figures["wake_cycle"] == 1, log
-
-
-def test_ready_while_precharge_is_off_fails_the_order(tmp_path):
-    sources = wake_sources(done=[(10, 11)], ready_at=12, pre_high=[(8.5, 12.5)])
-    figures, log = run_deck(tmp_path, sources, ready_control())
-    assert figures["ready_order"] == 0, log
-
-
-def test_ready_while_rwl_is_on_fails_the_order(tmp_path):
-    sources = wake_sources(done=[(10, 11)], ready_at=12, rwloff_low=[(9, 12.5)])
-    figures, log = run_deck(tmp_path, sources, ready_control())
-    assert figures["ready_order"] == 0, log
-
-
-def test_done_only_after_ready_fails_the_cycle(tmp_path):
-    sources = wake_sources(done=[(14, 15)], ready_at=12)
-    figures, log = run_deck(tmp_path, sources, ready_control())
-    assert figures["wake_cycle"] == 0, log
-    assert figures["ready_order"] == 1, log
-
-
-def test_ready_that_never_rises_fails_the_order(tmp_path):
-    sources = wake_sources(done=[(10, 11)], ready_at=None)
-    figures, log = run_deck(tmp_path, sources, ready_control())
-    assert figures["ready_order"] == 0, log
-
-
-def test_a_missing_done_node_gives_an_error(tmp_path):
-    sources = wake_sources(done=[(10, 11)], ready_at=12)
-    del sources["xdut.done"]
-    figures, log = run_deck(tmp_path, sources, ready_control())
-    # the figures keep their starting value of 1, so the error line is what voids the run
-    assert re.search(r"(?i)error.*xdut\.done", log), log
+def test_a_missing_sae_node_fails(tmp_path):
+    sources = sequence_sources(wl_fall=(8.0, 28.0), sae_fall=(8.2, 28.4), pre_fall=(8.6, 28.5))
+    del sources["xdut.sae"]
+    figures, log = run_deck(tmp_path, sources, gap_control())
+    assert re.search(r"(?i)error.*xdut\.sae|sae.*not available", log), log
