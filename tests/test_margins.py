@@ -279,3 +279,203 @@ def test_equal_cells_fail(tmp_path):
     result = run_post("wm", tmp_path)
     assert result.returncode != 0
     assert "mismatch is off" in result.stderr
+
+
+# write trip inside a window
+
+def window_levels(centre, low=-3, high=3, step=0.03):
+    return [centre + k * step for k in range(low, high + 1)]
+
+
+def folded_window(levels, trip, fold=0.75):
+    def output(x, level):
+        if x < 0.25:
+            return x + 0.05
+        return x + (level - trip) - 20 * (x - fold) ** 2
+    return [[output(x, level) for x in INPUTS] for level in levels]
+
+
+@pytest.mark.parametrize("trip, centre", [(0.4137, 0.43), (0.4137, 0.40), (0.6249, 0.66)])
+def test_window_trip_found(trip, centre):
+    print(f"window about {centre} V on a cell folding at {trip} V")
+    levels = window_levels(centre)
+    assert margins.write_trip(INPUTS, levels, folded_window(levels, trip), window=True) \
+        == pytest.approx(trip, abs=0.0005)
+
+
+@pytest.mark.parametrize("fold", [0.7213, 0.7788])
+def test_window_trip_with_fold_either_side(fold):
+    print(f"fold at loop input {fold} V, left and right of the nearest input")
+    levels = window_levels(0.5)
+    assert margins.write_trip(INPUTS, levels, folded_window(levels, 0.48, fold), window=True) \
+        == pytest.approx(0.48, abs=0.0005)
+
+
+def test_window_missing_fold_neighbour_fails():
+    # A window 30 mV wide holds only the least point of the upper branch.
+    print("window too narrow to hold the fold's neighbours")
+    levels = window_levels(0.5, low=-1, high=2, step=0.01)
+    with pytest.raises(margins.MarginError, match="misses the fold"):
+        margins.write_trip(INPUTS, levels, folded_window(levels, 0.495), window=True)
+    assert margins.write_trip(INPUTS, levels, folded_window(levels, 0.495)) == pytest.approx(0.495, abs=0.002)
+
+
+def test_window_above_trip_gives_none():
+    print("window whose lowest level still keeps the state")
+    levels = window_levels(0.6)
+    assert margins.write_trip(INPUTS, levels, folded_window(levels, 0.45), window=True) is None
+
+
+def test_window_below_branch_fails():
+    print("window under the whole upper branch")
+    levels = window_levels(0.2)
+    with pytest.raises(margins.MarginError):
+        margins.write_trip(INPUTS, levels, folded_window(levels, 0.45), window=True)
+
+
+@pytest.mark.parametrize("inner", ["input", "level"])
+def test_cell_grid_in_either_nesting(inner):
+    print(f"one cell's sweep cut into a grid, {inner} swept inside")
+    points = [(level, x) for level in (0.3, 0.4) for x in (0.1, 0.2, 0.3)]
+    if inner == "level":
+        points = sorted(points, key=lambda point: point[1])
+    bitline = [level for level, _ in points]
+    inputs = [x for _, x in points]
+    stored = [10 * level + x for level, x in points]
+    levels, steps, grid = margins.cell_grid(bitline, inputs, stored, "case")
+    assert levels == [0.3, 0.4] and steps == [0.1, 0.2, 0.3]
+    assert grid == [[pytest.approx(3.1), pytest.approx(3.2), pytest.approx(3.3)],
+                    [pytest.approx(4.1), pytest.approx(4.2), pytest.approx(4.3)]]
+
+
+def test_cell_grid_with_hole_or_repeat_fails():
+    print("a sweep that misses one point or repeats one is refused")
+    bitline = [0.3, 0.3, 0.3, 0.4, 0.4, 0.4]
+    with pytest.raises(margins.MarginError, match="loop input differs"):
+        margins.cell_grid(bitline, [0.1, 0.2, 0.3, 0.1, 0.25, 0.3], [0] * 6, "case")
+    with pytest.raises(margins.MarginError, match="twice"):
+        margins.cell_grid(bitline, [0.1, 0.2, 0.2, 0.1, 0.2, 0.3], [0] * 6, "case")
+
+
+def test_placement_floor(tmp_path):
+    print("placement sweep from -0.2 V past a 1 V supply")
+    shutil.copy(os.path.join(CASES, "margins_wm_place.txt"), tmp_path / "wm_place.txt")
+    assert margins.placement_floor(str(tmp_path / "wm_place.txt"), 1.0) == pytest.approx(-0.2)
+    with pytest.raises(margins.MarginError, match="below the supply"):
+        margins.placement_floor(str(tmp_path / "wm_place.txt"), 1.2)
+    with pytest.raises(margins.MarginError, match="missing"):
+        margins.placement_floor(str(tmp_path / "absent.txt"), 1.0)
+
+
+def copy_window_case(folder):
+    shutil.copy(os.path.join(CASES, "margins_wm_window.txt"), folder / "wm_window.txt")
+    shutil.copy(os.path.join(CASES, "margins_wm_place.txt"), folder / "wm_place.txt")
+
+
+def test_wm_window_post_on_case(tmp_path):
+    print("wm post script on two windowed cells per state")
+    copy_window_case(tmp_path)
+    result = run_post("wm", tmp_path)
+    print(result.stdout)
+    assert result.returncode == 0, result.stderr
+    values = figures(result.stdout)
+    # q1 cells flip at 500 and 300 mV, q0 cells at 400 and 380 mV
+    assert values["wm_q1_mean_mv"] == pytest.approx(400, abs=0.5)
+    assert values["wm_q1_min_mv"] == pytest.approx(300, abs=0.5)
+    assert values["wm_q0_mean_mv"] == pytest.approx(390, abs=0.5)
+    assert values["wm_q0_sigma_mv"] == pytest.approx(14.14, abs=0.5)
+    assert values["wm_m4s_mv"] == pytest.approx(400 - 4 * 141.42, abs=2)
+    assert values["wm_q1_unwritten"] == 0
+
+
+def rewrite_window(folder, change):
+    """Rewrite the windowed case, passing each row's fields by column name."""
+    lines = open(os.path.join(CASES, "margins_wm_window.txt")).read().splitlines()
+    header = lines[0].split()
+    rows = [dict(zip(header, line.split())) for line in lines[1:]]
+    for row in rows:
+        change(row)
+    body = [" ".join(row[name] for name in header) for row in rows]
+    (folder / "wm_window.txt").write_text("\n".join([" ".join(header)] + body) + "\n")
+    shutil.copy(os.path.join(CASES, "margins_wm_place.txt"), folder / "wm_place.txt")
+
+
+def lower_window(row, floor=-0.2):
+    """Move the window of cell xa2 to start at floor and let it flip at -0.6 V, below it."""
+    level = floor + 0.09 + float(row["shift"])
+    x = float(row["x"])
+    stored = x + 0.05 if x < 0.25 else x + (level + 0.6) - 20 * (x - 0.75) ** 2
+    row["bw_xa2"] = f"{level:.7e}"
+    row["xa2.q"] = f"{stored:.7e}"
+
+
+def test_unwritten_cell_at_floor_counts(tmp_path):
+    print("a cell whose window reaches the floor and keeps its state reads unwritten")
+    rewrite_window(tmp_path, lower_window)
+    result = run_post("wm", tmp_path)
+    print(result.stdout)
+    assert result.returncode == 0, result.stderr
+    values = figures(result.stdout)
+    assert values["wm_q1_unwritten"] == 1
+    assert values["wm_q1_min_mv"] == pytest.approx(-200, abs=0.01)
+
+
+def test_kept_state_above_floor_fails(tmp_path):
+    print("a cell that keeps its state at a window above the floor is refused")
+    rewrite_window(tmp_path, lambda row: lower_window(row, floor=-0.1))
+    result = run_post("wm", tmp_path)
+    assert result.returncode != 0
+    assert "below its window" in result.stderr
+
+
+def test_window_without_placement_fails(tmp_path):
+    print("wm post script on a windowed table without its placement sweep")
+    shutil.copy(os.path.join(CASES, "margins_wm_window.txt"), tmp_path / "wm_window.txt")
+    result = run_post("wm", tmp_path)
+    assert result.returncode != 0
+    assert "missing" in result.stderr
+
+
+def test_grid_and_window_together_fail(tmp_path):
+    print("wm post script on a folder that holds both kinds of table")
+    copy_window_case(tmp_path)
+    shutil.copy(os.path.join(CASES, "margins_wm.txt"), tmp_path / "wm.txt")
+    result = run_post("wm", tmp_path)
+    assert result.returncode != 0
+    assert "both" in result.stderr
+
+
+def test_garbled_window_fails(tmp_path):
+    print("wm post script on a windowed table with a broken level")
+    rewrite_window(tmp_path, lambda row: row.update({"bw_xb1": "0.4.1"}) if row["x"].startswith("5") else None)
+    result = run_post("wm", tmp_path)
+    assert result.returncode != 0
+    assert "not a number" in result.stderr
+
+
+def test_window_missing_cell_level_fails(tmp_path):
+    print("wm post script on a windowed table without one cell's bitline")
+    lines = open(os.path.join(CASES, "margins_wm_window.txt")).read().splitlines()
+    header = lines[0].split()
+    drop = header.index("bw_xb2")
+    kept = [" ".join(f for i, f in enumerate(line.split()) if i != drop) for line in lines]
+    (tmp_path / "wm_window.txt").write_text("\n".join(kept) + "\n")
+    shutil.copy(os.path.join(CASES, "margins_wm_place.txt"), tmp_path / "wm_place.txt")
+    result = run_post("wm", tmp_path)
+    assert result.returncode != 0
+    assert "no column bw_xb2" in result.stderr
+
+
+def test_window_branch_ending_at_middle_side():
+    # At hot, fast corners the upper branch can reach its least level right
+    # beside the middle branch, where the grid too has no left neighbour.
+    print("branch that rises from its low-input end, window and full grid alike")
+
+    def output(x, level, trip=0.57):
+        if x < 0.5:
+            return x + (level - trip) - 4
+        return x + (level - trip) - 0.5 * (x - 0.5)
+
+    for levels in (window_levels(0.6), LEVELS):
+        grid = [[output(x, level) for x in INPUTS] for level in levels]
+        assert margins.write_trip(INPUTS, levels, grid, window=True) == pytest.approx(0.57, abs=0.0005)

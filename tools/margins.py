@@ -163,7 +163,7 @@ def vertex(inputs, values, index):
     return y0 + slope * (at - x0) + curvature * (at - x0) * (at - x1)
 
 
-def write_trip(inputs, levels, grid):
+def write_trip(inputs, levels, grid, window=False):
     """Bitline level at which the stored state vanishes.
 
     grid[i][k] is the stored node at levels[i] and loop input inputs[k].
@@ -171,6 +171,8 @@ def write_trip(inputs, levels, grid):
     flip is the lowest level on its upper branch, found between the input
     points by a parabola through the least point and its neighbours.
     Returns None when the cell keeps its state at the lowest level.
+    With window set, the levels are a window about the trip, and a least
+    point without both neighbours inside it means the window missed.
     """
     if len(levels) < 4 or any(b <= a for a, b in zip(levels, levels[1:])):
         raise MarginError("bitline levels do not rise")
@@ -197,6 +199,12 @@ def write_trip(inputs, levels, grid):
     least = min(upper, key=lambda k: branch[k])
     if least - 1 in upper and least + 1 in upper:
         return vertex(inputs, branch, least)
+
+    # The branch rises toward the top input, so a window whose branch
+    # still falls there sits too low.
+    if window and least == top:
+        raise MarginError(f"window {levels[0]:.4f} to {levels[-1]:.4f} V misses the fold "
+                          f"at loop input {inputs[least]:.4f} V")
     return branch[least]
 
 
@@ -292,29 +300,84 @@ def snm_margins(folder):
         print(f"# rsnm_m{sigmas}s_mv comes from state {state}")
 
 
-def wm_margins(folder):
-    path = os.path.join(folder, "wm.txt")
-    sweep, table = read_table(path)
-    bitline = column(table, "bw", path)
-    populations = {"q1": ("xa", "q"), "q0": ("xb", "qb")}
+POPULATIONS = {"q1": ("xa", "q"), "q0": ("xb", "qb")}
+
+
+def population(table, prefix, stored, path, state):
+    cells = sorted(name.split(".")[0] for name in table
+                   if name.startswith(prefix) and name.endswith("." + stored))
+    if not cells:
+        raise MarginError(f"{path}: no cells of state {state}")
+    return cells
+
+
+def cell_grid(bitline, inputs, stored, path):
+    """Bitline levels, loop inputs and stored node of one cell's nested sweep.
+
+    The rows may come in either nesting order, but every level must meet
+    every loop input exactly once.
+    """
+    points = {}
+    for level, x, value in zip(bitline, inputs, stored):
+        if (level, x) in points:
+            raise MarginError(f"{path}: bitline {level:.4f} V meets loop input {x:.4f} V twice")
+        points[(level, x)] = value
+    levels = sorted({level for level, _ in points})
+    steps = sorted({x for _, x in points})
+    if len(points) != len(levels) * len(steps):
+        raise MarginError(f"{path}: loop input differs between bitline levels")
+    return levels, steps, [[points[(level, x)] for x in steps] for level in levels]
+
+
+def placement_floor(path, supply):
+    """Lowest level of the placement sweep, after checking that it reaches the supply."""
+    sweep, _ = read_table(path)
+    if max(sweep) < supply - 1e-4:
+        raise MarginError(f"{path}: top bitline level {max(sweep):.4f} V stops below the supply")
+    return min(sweep)
+
+
+def wm_window_margins(path, place_path):
+    """Write margins from each cell's own window of bitline levels."""
+    _, table = read_table(path)
+    loop = column(table, "x", path)
+    floor = placement_floor(place_path, max(loop))
     summaries = {}
-    for state, (prefix, stored) in populations.items():
-        cells = sorted(name.split(".")[0] for name in table
-                       if name.startswith(prefix) and name.endswith("." + stored))
-        if not cells:
-            raise MarginError(f"{path}: no cells of state {state}")
+    for state, (prefix, stored) in POPULATIONS.items():
+        cells = population(table, prefix, stored, path, state)
         values = []
         unwritten = 0
         for cell in cells:
-            blocks = split_levels(bitline, sweep, column(table, f"{cell}.{stored}", path))
-            blocks.sort()
-            levels = [level for level, _ in blocks]
-            inputs = blocks[0][1][0]
-            if any(block_inputs != inputs for _, (block_inputs, _) in blocks):
-                raise MarginError(f"{path}: loop input differs between bitline levels")
+            levels, inputs, grid = cell_grid(column(table, f"bw_{cell}", path), loop,
+                                             column(table, f"{cell}.{stored}", path), path)
+            trip = write_trip(inputs, levels, grid, window=True)
+            # An unwritten cell counts at the lowest level, which is above
+            # its true margin, so the row still fails.
+            if trip is None:
+                if levels[0] > floor + 1e-6:
+                    raise MarginError(f"{path}: {cell} keeps its state below its window "
+                                      f"at {levels[0]:.4f} V")
+                unwritten += 1
+                trip = levels[0]
+            values.append(1000 * trip)
+        print(f"wm_{state}_unwritten = {unwritten}")
+        summaries[state] = report(f"wm_{state}", values)
+    return summaries
+
+
+def wm_grid_margins(path):
+    """Write margins from the reference grid, every cell on one bitline."""
+    sweep, table = read_table(path)
+    bitline = column(table, "bw", path)
+    summaries = {}
+    for state, (prefix, stored) in POPULATIONS.items():
+        cells = population(table, prefix, stored, path, state)
+        values = []
+        unwritten = 0
+        for cell in cells:
+            levels, inputs, grid = cell_grid(bitline, sweep, column(table, f"{cell}.{stored}", path), path)
             if levels[-1] < inputs[-1] - 1e-4:
                 raise MarginError(f"{path}: top bitline level {levels[-1]:.4f} V stops below the supply")
-            grid = [outputs for _, (_, outputs) in blocks]
             trip = write_trip(inputs, levels, grid)
             # An unwritten cell counts at the lowest level, which is above
             # its true margin, so the row still fails.
@@ -324,6 +387,22 @@ def wm_margins(folder):
             values.append(1000 * trip)
         print(f"wm_{state}_unwritten = {unwritten}")
         summaries[state] = report(f"wm_{state}", values)
+    return summaries
+
+
+def wm_margins(folder):
+    """Write margins from the windowed bench, or from the reference grid's wm.txt."""
+    window = os.path.join(folder, "wm_window.txt")
+    place = os.path.join(folder, "wm_place.txt")
+    grid = os.path.join(folder, "wm.txt")
+    if os.path.isfile(grid) and os.path.isfile(window):
+        raise MarginError(f"{folder}: holds both the reference grid and the windowed sweep")
+    if os.path.isfile(grid):
+        summaries = wm_grid_margins(grid)
+    elif os.path.isfile(window):
+        summaries = wm_window_margins(window, place)
+    else:
+        raise MarginError(f"{window}: missing")
 
     # judge the worse state
     value, state = worst_state(summaries, 4)

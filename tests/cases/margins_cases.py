@@ -13,6 +13,11 @@ SNM_CELLS = {
 # bitline voltage at which each cell flips
 WM_CELLS = {"xa": [0.50, 0.30], "xb": [0.40, 0.38]}
 
+# placement floor, and each cell's window about its trip
+WRITE_FLOOR = -0.2
+WINDOW_CENTRE = 0.01
+WINDOW_OFFSETS = [k * 0.03 for k in range(-3, 4)]
+
 
 def step(x, trip):
     if abs(x - trip) < 1e-9:
@@ -58,6 +63,26 @@ def main():
                 row += [loop_output(x, level, trip) for trip in trips]
             rows.append(row)
     write_table(os.path.join(FOLDER, "margins_wm.txt"), names, rows)
+
+    # write the placement sweep and the windowed write table
+    place = [WRITE_FLOOR + i * 0.06 for i in range(22)]
+    write_table(os.path.join(FOLDER, "margins_wm_place.txt"), ["v-sweep", "shift"],
+                [[level, level] for level in place])
+    names = ["v-sweep", "x", "shift"]
+    for prefix, trips in WM_CELLS.items():
+        stored = "q" if prefix == "xa" else "qb"
+        for n in range(1, len(trips) + 1):
+            names += [f"bw_{prefix}{n}", f"{prefix}{n}.{stored}"]
+    rows = []
+    for x in inputs:
+        for offset in WINDOW_OFFSETS:
+            row = [offset, x, offset]
+            for trips in WM_CELLS.values():
+                for trip in trips:
+                    level = trip + WINDOW_CENTRE + offset
+                    row += [level, loop_output(x, level, trip)]
+            rows.append(row)
+    write_table(os.path.join(FOLDER, "margins_wm_window.txt"), names, rows)
 
 
 def loop_output(x, level, trip):
