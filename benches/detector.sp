@@ -28,10 +28,6 @@ XRXR rx_rwloff VDDP VSS VDD VSS sg13g2_or2_1
 
 .save v(vddp) v(pwr_ok) v(vdd) v(vdd_pin) v(rx_done) v(rx_rwloff)
 
-* Tighten reltol, since the default stopped a 2 us ramp at fs with
-* 'timestep too small' at node vdd as the trigger snapped.
-.option reltol=1e-4
-
 .control
 set num_threads=1
 tran 1n 8.4u
