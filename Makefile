@@ -2,8 +2,8 @@
 
 CONFIG := signoff/fusarow.toml
 BUILD := build
-GENERATED := ip/array.sp benches/array_contents.inc benches/array_rw_contents.inc benches/snm.sp benches/wm.sp benches/wm_cells.inc $(MODEL_DECKS)
-MODEL_DECKS := benches/model_path.sp benches/model_wake.sp benches/model_read.sp benches/model_leak.sp
+GENERATED := ip/array.sp benches/array_contents.inc benches/array_rw_contents.inc benches/snm.sp benches/wm.sp benches/wm_cells.inc $(MODEL_INCLUDES)
+MODEL_INCLUDES := benches/model_top.inc benches/model_top_path.inc benches/model_array_path.inc benches/model_drivers.inc
 
 .PHONY: all sim march records plots wake-waveform flow test unit logic signoff clean
 
@@ -26,7 +26,7 @@ doc/array_layout.png: layout/array.py
 ip/array.sp benches/array_contents.inc benches/array_rw_contents.inc &: scripts/gen_array.py
 	python3 scripts/gen_array.py ip/array.sp benches/array_contents.inc benches/array_rw_contents.inc
 
-$(MODEL_DECKS) &: scripts/gen_model_decks.py scripts/gen_array.py ip/fusarow.sp
+$(MODEL_INCLUDES) &: scripts/gen_model_decks.py scripts/gen_array.py ip/fusarow.sp
 	python3 scripts/gen_model_decks.py benches
 
 benches/snm.sp benches/wm.sp benches/wm_cells.inc &: scripts/gen_margin_decks.py

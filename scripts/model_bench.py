@@ -16,6 +16,8 @@ FIGURE = re.compile(r"^([A-Za-z_][A-Za-z0-9_]*) = (\S+)\s*$")
 STAGES = ["t_clk_capture_ns", "t_capture_wlen_ns", "t_wlen_wl_ns", "t_wl_sae_fast_ns", "t_wl_sae_slow_ns",
           "t_sae_latch_ns", "t_latch_q_ns", "t_wl_off_ns", "t_done_clear_ns"]
 WAKE = ["t_vddp_ramp_ns", "t_replica_cycle_ns", "t_handshake_ns"]
+INCLUDE = re.compile(r"\s*\.inc(?:lude)?\s+(\S+)\s*", re.IGNORECASE)
+INCLUDE_DEPTH = 8
 ABSTOL_UA = 1e-6  # ngspice's default abstol of 1 pA
 LEAKAGE = ["i_cell_ua", "i_replica_ua", "i_powergate_ua", "i_sequencer_ua", "i_senseamp_ua", "i_colio_ua",
            "i_rowdec_ua"]
@@ -112,11 +114,50 @@ def require(found, names, where):
     return {name: found[name] for name in names}
 
 
+def joined_lines(text):
+    """Lines of a netlist with each continuation line joined to the line above."""
+    lines = []
+    for raw in text.splitlines():
+        if raw.startswith("+") and lines:
+            lines[-1] += " " + raw[1:]
+        else:
+            lines.append(raw)
+    return lines
+
+
+def include_file(name, here, folder):
+    """The file that an .include names, beside the including file or in the run folder but not in both."""
+    name = name.strip("\"'")
+    places = [Path(name)] if Path(name).is_absolute() else [here / name, folder / name]
+    found = sorted({place.resolve() for place in places if place.is_file()})
+    if not found:
+        raise BenchError(f"include {name} is neither in {here} nor in the run folder {folder}")
+    if len(found) > 1:
+        raise BenchError(f"include {name} is both in {here} and in the run folder {folder}")
+    return found[0]
+
+
+def expand_includes(text, here, folder, depth=0):
+    """The text with each .include replaced by the file that it names, so that the deck stands alone."""
+    if depth > INCLUDE_DEPTH:
+        raise BenchError(f"includes nest deeper than {INCLUDE_DEPTH} levels below {here}")
+    lines = []
+    for line in text.splitlines():
+        match = INCLUDE.fullmatch(line)
+        if match is None:
+            lines.append(line)
+            continue
+        path = include_file(match.group(1), here, folder)
+        lines.append(f"* {line.strip()} from {path}")
+        lines.append(expand_includes(path.read_text(), path.parent, folder, depth + 1))
+    return "\n".join(lines)
+
+
 def kit_cells(texts, defined):
     """Kit standard cells used by the decks and not defined in the netlist, from the kit's SPICE file."""
     used = set()
     for text in texts:
-        for line in text.splitlines():
+        for line in joined_lines(text):
             words = line.split()
             if words and words[0][0] in "Xx":
                 cell = [word for word in words[1:] if "=" not in word][-1]
@@ -155,10 +196,11 @@ class Runner:
             raise BenchError("SPICE_USERINIT_DIR is not set, so ngspice would load no device models")
 
     def run(self, deck, temp, tag):
-        body = (ROOT / "benches" / f"{deck}.sp").read_text()
-        title, rest = body.split("\n", 1)
+        source = ROOT / "benches" / f"{deck}.sp"
+        title, rest = source.read_text().split("\n", 1)
+        body = expand_includes(rest, source.parent, self.folder)
         extra = kit_cells([body], self.defined)
-        text = f"{title} at {temp:g} C\n" + header_at(self.header, temp) + f".include {self.netlist}\n" + extra + rest
+        text = f"{title} at {temp:g} C\n" + header_at(self.header, temp) + f".include {self.netlist}\n" + extra + body
         path = self.folder / f"{tag}.sp"
         path.write_text(text)
         print(f"model_bench: running {deck} at {temp:g} C", flush=True)
