@@ -93,7 +93,7 @@ $(DATASHEET)/wake.sp $(DATASHEET)/wake.toml &: benches/wake.sp scripts/plot_data
 	python3 scripts/plot_datasheet.py --write-wake-bench $(DATASHEET)
 
 # one wake from a collapsed VDDP at tt, on the extracted array
-$(WAKE_WAVEFORM): $(DATASHEET)/wake.sp $(DATASHEET)/wake.toml $(wildcard ip/*.sp) ip/array.sp benches/array_contents.inc \
+$(WAKE_WAVEFORM): $(DATASHEET)/wake.sp $(DATASHEET)/wake.toml $(wildcard ip/*.sp) ip/array.sp $(wildcard benches/*.inc benches/*.ctl) \
   $(BUILD)/rtl/sequencer.sp $(BUILD)/layout/array.gds
 	signoff sim $(DATASHEET)/wake.toml wake_waveform --corner tt -j 1 --out $(DATASHEET)/wake-run
 

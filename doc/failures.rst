@@ -42,6 +42,20 @@ Write margin read high on the bitline grid (F7)
    309.58 and 310.15 mV (313.54 and 314.19 mV before), and halving both steps moved the means by
    0.25 to 0.27 mV (``signoff sim`` of the bench and of a scratch copy with both steps halved).
 
+Write-margin grid too costly for CI (G1)
+   The nested grid of 16 loop inputs by 63 bitline levels over 1000 cells took 180 to 207 CPU
+   seconds a run at tt and ss (``signoff sim`` with the rows' two samples, on a machine at load 5
+   to 6), and the sign-off runs it ten times. Fix: one coarse sweep of every bitline in 40 mV
+   steps, with the loop input held at 0.8 of the supply, places each cell, and each cell's own
+   bitline source then sweeps a window from 81 mV below to 102 mV above that place in 10.2 mV
+   steps. The cubic and parabola extraction is unchanged and runs on each cell's window. A run
+   took 40 s at tt and 49 s at ss. wm_m4s_mv was 407.37 and 408.21 mV at tt and 309.38 and
+   309.98 mV at ss, against 407.44, 408.29, 308.79 and 309.59 mV from the grid with both steps
+   halved (``scripts/gen_margin_decks.py --grid --loop-steps 30 --write-steps 126`` in a scratch
+   copy), so within 0.61 mV. A window at the old 20.3 mV step read 1.04 mV from that grid at ss,
+   so the step was halved. The extraction fails on a window that misses the fold, on a cell that
+   keeps its state above the floor and on a placement sweep that stops short of the supply.
+
 Top bitline level short of the supply
    A DC sweep that ends exactly on the supply lost its last point to rounding, so the top level was
    1.0495 V at 1.08 V. Fix: both sweeps end half a step past the supply, and the extraction fails
@@ -233,6 +247,47 @@ Planted write-mux fault not caught
    the first ``sleep`` run at ff gave 3.86 µA, of which the array alone drew 1.20 µA in a split-supply
    copy of the bench. Fix: no ``rshunt`` in any bench. Without it the same ``sleep`` bench at ff gave
    1.50 µA over 8 to 10 µs.
+
+Stop at node vdd searched again (G4)
+   The hand-written ``access`` deck at the configuration's ``reltol=5e-4`` stopped with
+   'timestep too small, trouble with node "vdd"' at tt with its first CLK edge at 20 ns
+   (41.6056 ns) and at 15 ns (36.6056 ns), and at ss with it at 14 ns (36.6376 ns), each time
+   in the fast read of word 30 in the third slot, as DONE rose into the sequencer (``signoff
+   sim`` runs). The decks that signoff wrote were then run directly by ngspice in a scratch
+   folder, one variant a run, and each stop repeated to the picosecond.
+
+   At the last good point of the run at tt, SAE was at 0.59 V and rising, DONE at 1.08 V, and
+   the isolation gate of DONE and the async reset of BUSY were switching in the sequencer. The
+   supply node was quiet: 0.3 to 0.56 mA from VDD and v(vdd) within 0.6 mV of its level over the
+   last nanosecond, so the node's own time constant (1 Ω and about 0.35 pF) and a current step on
+   it are not the cause. Inner stack nodes of kit cells in the sequencer sat beyond the rails
+   (up to 1.47 V in a nor4_1 and down to -0.22 V in a nand2b_1), lifted by coupling while
+   floating. The step fell from about 40 ps to 1.25e-21 s by repeated cuts, so Newton's method
+   failed at that state for any step, as the earlier run with ``itl4=100`` found.
+
+   These left the stop exactly where it was: the VDD decoupling MIM replaced by an ideal
+   capacitor of its plate value, ``abstol=1e-11``, ``vntol=1e-5``, ``gmin=1e-11``, and
+   ``cshunt`` of 1e-20 and 1e-21 F. The last two would have made the matrix regular at the
+   smallest steps if a node without capacitance were the cause, so no such node is behind it.
+   These let the deck run past the point: ``cshunt=1e-18``, the bench's VDD feed at 1 mΩ in
+   place of 1 Ω, the VDD net of each block joined to the pin through its own 1 mΩ, and a VDD
+   decoupling plate four times as large. Each of them changed the run's step sequence from its
+   first step on, so each moves the stop rather than removes it, as the earlier entries found
+   for the solver options. The device whose equations fail has not been found. A search by
+   replacing one block at a time gives no answer while every change that large moves the stop.
+
+   The stop is deterministic for a given deck and corner, so a deck that runs through at every
+   corner that CI runs keeps doing so until the circuit or the deck changes. The ``access`` deck
+   therefore keeps its sequence, starts its first access at 16 ns (READY rises 5.4 ns after
+   reset at ss), and runs at the configuration's tolerance at every corner and mismatch sample
+   that CI runs. Its own ``reltol=1e-4`` is gone, and so are those of the ``detector`` deck and
+   the model's decks, so every bench runs at one tolerance. A run that stops this way is still a
+   failed run, and a later change to the circuit or a deck can bring the stop back.
+
+   The planted write-mux fault (``colio_write_mux_slip``) was tried again in the ``access``
+   bench on a patched copy: at tt and ss it ran through and counted 16 wrong bits at each
+   (``signoff sim``, 305 and 310 CPU seconds). The fault stays aimed at the ``column`` bench,
+   the shortest one that catches it.
 
 Macro transient too slow for the run limit
    ``access`` bench at tt took 13.6 CPU minutes for 102 ns with ``reltol=1e-4`` and a 10 ps
