@@ -8,6 +8,11 @@ Fusarow read access at the farthest cell
 .param checker=0
 .include array_contents.inc
 
+* Tighten reltol in this deck alone. At the configuration's 5e-4 three of nine runs stopped with
+* 'timestep too small' at node vdd as DONE entered the sequencer in a read, and under 1e-4 every
+* run went through.
+.option reltol=1e-4
+
 .save v(clk) v(vbench) v(q0) v(q1) v(q2) v(q3) v(q4) v(q5) v(q6) v(q7) v(ready)
 .save v(xdut.wl15) v(xdut.sae) v(xdut.pre_n)
 .save v(xdut.sat0) v(xdut.sat1) v(xdut.sat2) v(xdut.sat3) v(xdut.sat4) v(xdut.sat5) v(xdut.sat6) v(xdut.sat7)
