@@ -1,61 +1,16 @@
 """Bench measures on known waveforms"""
 import re
-import shutil
-import subprocess
-from pathlib import Path
 
 import pytest
 
-BENCHES = Path(__file__).resolve().parents[1] / "benches"
-SUPPLY = 1.2
+from bench_deck import SUPPLY, pulses, pwl, run_deck, settle
+
 BITS = 8
-
-
-def pwl(points):
-    return "PWL(" + " ".join(f"{time}n {volts}" for time, volts in points) + ")"
 
 
 def step(start, level_before, level_after, at):
     """A 50 ps edge from one level to the other at the given time."""
     return [(0, start), (at, level_before), (at + 0.05, level_after)]
-
-
-def pulses(*windows):
-    """Pulses high over the given (rise, fall) windows, 50 ps edges."""
-    points = [(0, 0)]
-    for rise, fall in windows:
-        points += [(rise, 0), (rise + 0.05, SUPPLY), (fall, SUPPLY), (fall + 0.05, 0)]
-    return pwl(points)
-
-
-def run_deck(tmp_path, sources, control, stop=40, netlist=()):
-    """Run ngspice on the sources and the control lines beside copies of the bench includes."""
-    if shutil.which("ngspice") is None:
-        pytest.fail("ngspice is not installed")
-    for include in list(BENCHES.glob("*.ctl")) + [BENCHES / "pins.inc"]:
-        shutil.copy(include, tmp_path / include.name)
-    lines = ["bench measure test", f".param vdd={SUPPLY}", "VBENCH vbench 0 {vdd}"] + list(netlist)
-    lines += [f"V{name} {name} 0 {text}" for name, text in sources.items()]
-    lines += [f"R{name} {name} 0 1meg" for name in sources]
-    lines += [f".tran 10p {stop}n", ".control", "set num_threads=1"] + control + [".endc", ".end"]
-    deck = tmp_path / "deck.sp"
-    deck.write_text("\n".join(lines) + "\n")
-    print(f"test_bench_measures: running ngspice on {deck}")
-    done = subprocess.run(["ngspice", "-b", deck.name], capture_output=True, text=True, timeout=120, cwd=tmp_path)
-    figures = {}
-    for line in done.stdout.splitlines():
-        name, equals, value = line.partition(" = ")
-        if equals and name.isidentifier():
-            try:
-                figures[name] = float(value)
-            except ValueError:
-                pass
-    return figures, done.stdout + done.stderr
-
-
-def settle(control):
-    """Run first, then define half supply as the benches do."""
-    return ["run", "let supply = v(vbench)[0]", "let half = 0.5 * supply"] + control
 
 
 # input sequence
