@@ -2,7 +2,7 @@
 
 CONFIG := signoff/fusarow.toml
 BUILD := build
-GENERATED := ip/array.sp benches/array_contents.inc benches/array_rw_contents.inc benches/snm.sp benches/wm.sp benches/wm_cells.inc $(MODEL_INCLUDES)
+GENERATED := ip/array.sp benches/array_contents.inc benches/array_rw_contents.inc benches/snm.sp benches/snm_cells.inc benches/wm.sp benches/wm_cells.inc $(MODEL_INCLUDES)
 MODEL_INCLUDES := benches/model_top.inc benches/model_top_path.inc benches/model_array_path.inc benches/model_drivers.inc
 
 .PHONY: all sim march records plots wake-waveform flow test unit logic signoff clean
@@ -29,7 +29,7 @@ ip/array.sp benches/array_contents.inc benches/array_rw_contents.inc &: scripts/
 $(MODEL_INCLUDES) &: scripts/gen_model_decks.py scripts/gen_array.py ip/fusarow.sp
 	python3 scripts/gen_model_decks.py benches
 
-benches/snm.sp benches/wm.sp benches/wm_cells.inc &: scripts/gen_margin_decks.py
+benches/snm.sp benches/snm_cells.inc benches/wm.sp benches/wm_cells.inc &: scripts/gen_margin_decks.py
 	python3 scripts/gen_margin_decks.py --out benches
 
 # access bench at typical, without mismatch: writes and reads at both speeds
