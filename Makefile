@@ -70,11 +70,16 @@ logic: all
 	  $(BUILD)/rtl/sg13g2_stdcell_functional.v $(BUILD)/rtl/sg13g2_udp.v
 	vvp -n $(BUILD)/rtl/smoke_netlist.vvp
 
-# both configurations at once, the array's on three cores; its log follows the macro's
+# both configurations at once, the array's on two cores and the macro's on all but one; its log
+# follows the macro's. Runs far beyond the cores made every run's CPU time about 1.5 times longer.
+CORES := $(shell nproc)
+ARRAY_CORES := $(if $(filter 1 2 3,$(CORES)),1,2)
+MACRO_CORES := $(shell echo $$(( $(CORES) > 1 ? $(CORES) - 1 : 1 )))
+
 signoff: all
 	status=0; \
-	( signoff run signoff/array.toml -j 3 > $(BUILD)/signoff-array.log 2>&1 ) & array=$$!; \
-	signoff run signoff/fusarow.toml || status=1; \
+	( signoff run signoff/array.toml -j $(ARRAY_CORES) > $(BUILD)/signoff-array.log 2>&1 ) & array=$$!; \
+	signoff run signoff/fusarow.toml -j $(MACRO_CORES) || status=1; \
 	wait $$array || status=1; \
 	cat $(BUILD)/signoff-array.log; \
 	exit $$status

@@ -299,3 +299,50 @@ same way, and these cases were found while they were built.
      - A hold time of 0.3 ns on EN, WE, A, D and SPEED in the pin rules and in the SDC. The
        timing exceptions of the SDC each name their reason in the logic.
      - Rows ``flow_violations``, ``flow_setup`` and ``flow_hold`` from the ``seq_flow`` bench.
+
+Second and third landings
+-------------------------
+
+The macro as landed at 052ff4d was read as netlists, configurations, documents and plots, with
+the ``access`` bench run again on the extracted array and random read and write sequences at
+three crossings kept apart from the project. The findings below are the ones repaired with the CI
+budget. G2, G3, G5 to G7, G9, G10 and Q1 to Q4 come with the power gate's bench, the replica's
+load and the drawn periphery, and are not yet repaired.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 8 30 27
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run
+   * - G1
+     - The CI of 16f7cf5 took 91 minutes of wall time and 540 CPU minutes on eight cores, so a
+       drawn periphery would pass a landing's limit. The march runs started 40 minutes in.
+     - high
+     - The lock lists its rows longest run first. The macro benches are hand-written decks on
+       shared includes that save only what they measure. The ``access``, ``march`` and ``power``
+       decks clock their first access at 16, 14 and 14 ns in place of 20 ns (READY rises 5.4 ns
+       after reset at ss). The write margin places each cell's trip with one coarse sweep and then
+       sweeps a window around it. The model's and the detector's decks run at the configuration's
+       tolerance, and the wake bench steps up to 10 ns while the clock is stopped.
+     - Wall and CPU time of the whole ``.ci/run`` and of every bench, in the README.
+   * - G4
+     - The cause of 'timestep too small' at node vdd was unknown, and the ``access`` deck alone
+       ran at ``reltol=1e-4``.
+     - medium
+     - Searched again (``doc/failures.rst``): the stops come as DONE enters the sequencer in a
+       read, Newton's method fails at that state for any step, and neither the MIM model, a node
+       without capacitance nor the supply's time constant is the cause. The device was not found.
+       The ``access`` deck keeps ``reltol=1e-4``, under which each of its runs went through, and
+       every other bench runs at the configuration's ``reltol=5e-4``.
+     - The ``access`` rows at every corner and both mismatch rows. The write-mux fault counted 16
+       wrong bits in the ``access`` bench at tt and ss on a patched copy.
+   * - G8
+     - ``make sim`` took about 20 CPU minutes, because it also ran the two mismatch samples of
+       the bench's mismatch row.
+     - low
+     - ``make sim`` runs the ``access`` bench at tt without mismatch (``--samples 0``).
+     - ``make sim`` timed in the README.

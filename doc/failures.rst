@@ -250,44 +250,48 @@ Planted write-mux fault not caught
 
 Stop at node vdd searched again (G4)
    The hand-written ``access`` deck at the configuration's ``reltol=5e-4`` stopped with
-   'timestep too small, trouble with node "vdd"' at tt with its first CLK edge at 20 ns
-   (41.6056 ns) and at 15 ns (36.6056 ns), and at ss with it at 14 ns (36.6376 ns), each time
-   in the fast read of word 30 in the third slot, as DONE rose into the sequencer (``signoff
-   sim`` runs). The decks that signoff wrote were then run directly by ngspice in a scratch
-   folder, one variant a run, and each stop repeated to the picosecond.
+   'timestep too small, trouble with node "vdd"' in 6 of 20 runs (``signoff sim``): at tt with
+   its first CLK edge at 20, 16 and 15 ns (41.6056, 37.6056 and 36.6056 ns, so always 1.6056 ns
+   after the third slot's edge), at ss with it at 14 ns (36.6376 ns), and at sf and in its first
+   mismatch sample with it at 16 ns (47.9949 and 47.9659 ns, in the fourth slot). Each stop came
+   in a fast read as DONE rose into the sequencer. The decks that signoff wrote were then run
+   directly by ngspice in a scratch folder, one variant a run, and each stop repeated to the
+   picosecond.
 
-   At the last good point of the run at tt, SAE was at 0.59 V and rising, DONE at 1.08 V, and
-   the isolation gate of DONE and the async reset of BUSY were switching in the sequencer. The
-   supply node was quiet: 0.3 to 0.56 mA from VDD and v(vdd) within 0.6 mV of its level over the
-   last nanosecond, so the node's own time constant (1 Ω and about 0.35 pF) and a current step on
-   it are not the cause. Inner stack nodes of kit cells in the sequencer sat beyond the rails
-   (up to 1.47 V in a nor4_1 and down to -0.22 V in a nand2b_1), lifted by coupling while
-   floating. The step fell from about 40 ps to 1.25e-21 s by repeated cuts, so Newton's method
-   failed at that state for any step, as the earlier run with ``itl4=100`` found.
+   At the last good point of the run at tt, SAE was at 0.59 V and rising and DONE at 1.08 V. The
+   node that moved most in the last step was the inner node of the kit and2_1 that isolates DONE
+   (1.19 to 0.33 V in 40 ps), and the run at sf showed the same (1.11 to 0.42 V). The supply node
+   was quiet: 0.3 to 0.56 mA from VDD and v(vdd) within 0.6 mV of its level over the last
+   nanosecond, so the node's own time constant (1 Ω and about 0.35 pF) and a current step on it
+   are not the cause. Inner stack nodes of kit cells in the sequencer sat beyond the rails (up to
+   1.47 V in a nor4_1 and down to -0.22 V in a nand2b_1), lifted by coupling while floating. The
+   step fell from about 40 ps to 1.25e-21 s by repeated cuts, so Newton's method failed at that
+   state for any step, as the earlier run with ``itl4=100`` found.
 
    These left the stop exactly where it was: the VDD decoupling MIM replaced by an ideal
-   capacitor of its plate value, ``abstol=1e-11``, ``vntol=1e-5``, ``gmin=1e-11``, and
-   ``cshunt`` of 1e-20 and 1e-21 F. The last two would have made the matrix regular at the
-   smallest steps if a node without capacitance were the cause, so no such node is behind it.
-   These let the deck run past the point: ``cshunt=1e-18``, the bench's VDD feed at 1 mΩ in
-   place of 1 Ω, the VDD net of each block joined to the pin through its own 1 mΩ, and a VDD
-   decoupling plate four times as large. Each of them changed the run's step sequence from its
-   first step on, so each moves the stop rather than removes it, as the earlier entries found
-   for the solver options. The device whose equations fail has not been found. A search by
-   replacing one block at a time gives no answer while every change that large moves the stop.
+   capacitor of its plate value, ``abstol=1e-11``, ``vntol=1e-5``, ``gmin=1e-11``, ``cshunt`` of
+   1e-20 and 1e-21 F, and at sf ``cshunt=1e-18`` and the kit's mismatch. The small ``cshunt``
+   values would have made the matrix regular at the smallest steps if a node without capacitance
+   were the cause, so no such node is behind it. These let a deck run past its stop: at tt
+   ``cshunt=1e-18``, the bench's VDD feed at 1 mΩ in place of 1 Ω, the VDD net of each block
+   joined to the pin through its own 1 mΩ, and a VDD decoupling plate four times as large; at sf
+   5.5 fF in place of 5 fF on DONE. The and2_2 in place of the and2_1 moved the stop at sf to the
+   read before. Each of these changed the step sequence well before the stop. The device whose
+   equations fail has not been found, and a search by replacing one block at a time gives no
+   answer while every change of that size moves the stop.
 
-   The stop is deterministic for a given deck and corner, so a deck that runs through at every
-   corner that CI runs keeps doing so until the circuit or the deck changes. The ``access`` deck
-   therefore keeps its sequence, starts its first access at 16 ns (READY rises 5.4 ns after
-   reset at ss), and runs at the configuration's tolerance at every corner and mismatch sample
-   that CI runs. Its own ``reltol=1e-4`` is gone, and so are those of the ``detector`` deck and
-   the model's decks, so every bench runs at one tolerance. A run that stops this way is still a
-   failed run, and a later change to the circuit or a deck can bring the stop back.
+   Under ``reltol=1e-4`` the same deck ran through in each of its 9 runs (five corners and both
+   mismatch samples at ss and sf, 388 to 470 CPU seconds a run on the loaded machine, against
+   227 to 457 s at 5e-4), as the deck with that tolerance had in every run of earlier sign-offs.
+   The ``access`` deck therefore keeps its own ``reltol=1e-4``. Every other bench runs at the
+   configuration's tolerance: the ``detector`` deck and the model's decks lost their own
+   ``reltol=1e-4`` lines, and each ran through at every corner tried. A run that stops this way
+   is still a failed run.
 
    The planted write-mux fault (``colio_write_mux_slip``) was tried again in the ``access``
-   bench on a patched copy: at tt and ss it ran through and counted 16 wrong bits at each
-   (``signoff sim``, 305 and 310 CPU seconds). The fault stays aimed at the ``column`` bench,
-   the shortest one that catches it.
+   bench on a patched copy, at ``reltol=5e-4`` with the first edge at 14 ns: at tt and ss it ran
+   through and counted 16 wrong bits at each (``signoff sim``, 305 and 310 CPU seconds). The fault
+   stays aimed at the ``column`` bench, the shortest one that catches it.
 
 Macro transient too slow for the run limit
    ``access`` bench at tt took 13.6 CPU minutes for 102 ns with ``reltol=1e-4`` and a 10 ps

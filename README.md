@@ -293,7 +293,7 @@ its Python module, Magic and Netgen, GNU make, Python 3 with pytest, the IHP SG1
 
 | Command | What it does |
 |---|---|
-| `make` | Synthesises the sequencer and writes its SPICE view into `build/rtl`, draws the array into `build/layout/array.gds`, and types out the array schematic and the benches |
+| `make` | Synthesises the sequencer and writes its SPICE view into `build/rtl`, draws the array into `build/layout/array.gds`, and types out the array schematic, the array contents, the margin benches and the model's includes |
 | `make sim` | Runs the access bench at typical through `signoff sim` (writes and reads at both speeds, about 20 CPU minutes on the extracted array) and prints its figures |
 | `make test` | The unit tests, the sequencer's Icarus smoke bench on the RTL and on the netlist, then `signoff run` on `signoff/fusarow.toml` and, at the same time on three cores, on `signoff/array.toml`, whose log follows |
 | `make march` | Runs the march at typical, once per speed |
@@ -308,13 +308,26 @@ checks the tools of the image, calls `make all` and `make test`, and prints its 
 ## Benches
 
 Every macro bench drives the pins through kit buffers from sources with 100 ps edges, feeds each
-supply pin through 1 ohm, and loads each Q pin with a kit buffer input and 20 fF. The macro
-benches are typed out by `scripts/gen_benches.py` and start from the array contents of
-`benches/array_contents.inc`. The wake bench delays copies of READY in XSPICE buffers, so that
-its first CLK edge comes 1 ns after READY at its source (about 1.37 ns at the pins at ss), and
-its collapsed case uses a bench switch of 100 ohm on VDDP during the second sleep. Every bench
-runs with Gear integration, KLU and `reltol=5e-4`, and the access bench with `reltol=1e-4`
-(`doc/failures.rst`).
+supply pin through 1 ohm, and loads each Q pin with a kit buffer input and 20 fF. These parts are
+written once, in `benches/macro.inc`, and the input sources in `benches/pins.inc`. A deck lists its
+accesses as data, one entry per access (slot, write or read, address, data and speed), and
+`benches/sequence.ctl` turns that list into the waveform of every pin before the run. After the
+run, `benches/reads.ctl` checks each read against the bench's own copy of the array and checks that
+Q holds the last read word through every later write, `benches/qtime.ctl` times the last Q bit to
+change, `benches/edges.ctl` times the far word line, SAE and PRE_N of a read and keeps the least
+precharge gaps, `benches/ready.ctl` checks DONE, RWLOFF and PRE_N as READY rises, and
+`benches/cells.ctl` checks both storage nodes of every cell. Each of these is a loop of the ngspice
+control language over bits, reads or cells, and each has its tests in `tests/test_bench_measures.py`
+or `tests/test_wake_measures.py`. The macro benches start from the array contents of
+`benches/array_contents.inc`, which `scripts/gen_array.py` types out with the array's schematic.
+
+The wake bench delays copies of READY in XSPICE buffers, so that its first CLK edge comes 1 ns
+after READY at its source (about 1.37 ns at the pins at ss), and its collapsed case uses a bench
+switch of 100 ohm on VDDP during the second sleep. The wake and sleep benches take steps of up to
+10 ns while the clock is stopped and VDDP decays, and of at most 1 ns around every access, wake-up
+and sleep entry. Every bench runs with Gear integration, KLU and `reltol=5e-4`, except the access
+bench, which runs at `reltol=1e-4`, because at 5e-4 six of its twenty runs stopped with 'timestep
+too small' (`doc/failures.rst`).
 
 | Bench | Figures | Corners | CPU time of one run |
 |---|---|---|---|
@@ -376,8 +389,8 @@ Each fault is a patch under `tests/faults/` that `signoff run` applies to a copy
 | `rtl/sequencer.sv` | The sequencer |
 | `model/fusarow.sv` | The real-number model of the macro: its equations and a behavioural macro around the sequencer |
 | `flow/` | The sequencer's run through the kit's stock OpenROAD flow: script, configuration, SDC and post-CTS step |
-| `scripts/` | Sequencer build and SPICE view writer, array and bench writers, the model bench and its records, the datasheet plots |
-| `benches/` | ngspice decks. `march`, `access`, `wake`, `sleep`, `power`, `sleep_write` and `array_contents.inc` are typed out by `scripts/gen_benches.py`, `snm` and `wm` by `scripts/gen_margin_decks.py`, `array_rw` by `scripts/gen_array_rw.py`, the `model_*` decks by `scripts/gen_model_decks.py`. The model's Icarus benches and the logic bench `seq_tb` with its script |
+| `scripts/` | Sequencer build and SPICE view writer, the array writer (schematic and contents), the margin bench writer, the model bench with its include writer and records, the datasheet plots |
+| `benches/` | ngspice decks, written by hand, and the includes that they share (`*.inc`, and `*.ctl` for control lines). Typed out by scripts: `array_contents.inc` and `array_rw_contents.inc` by `scripts/gen_array.py`, `snm.sp`, `wm.sp` and `wm_cells.inc` by `scripts/gen_margin_decks.py`, and `model_top.inc`, `model_top_path.inc`, `model_array_path.inc` and `model_drivers.inc` by `scripts/gen_model_decks.py`. The model's Icarus benches and the logic bench `seq_tb` with its script |
 | `tools/margins.py` | SNM and write-margin extraction and statistics |
 | `tools/rules.py` | The project's own measurement of LU.b and the wide-metal spacing rules on a GDS |
 | `signoff/` | The two configurations (`fusarow.toml` of kind models, `array.toml` of kind analog), the locked limits and the pending list |
