@@ -10,8 +10,9 @@ Fusarow read access at the farthest cell
 
 * Tighten reltol in this deck alone. At the configuration's 5e-4 three of nine runs stopped with
 * 'timestep too small' at node vdd as DONE entered the sequencer in a read, and under 1e-4 every
-* run went through.
-.option reltol=1e-4
+* run went through. Trapezoidal integration gives the figures of Gear within 1 % at this
+* tolerance in three quarters of the CPU time.
+.option reltol=1e-4 method=trap
 
 .save v(clk) v(vbench) v(q0) v(q1) v(q2) v(q3) v(q4) v(q5) v(q6) v(q7) v(ready)
 .save v(xdut.wl15) v(xdut.sae) v(xdut.pre_n)

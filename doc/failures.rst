@@ -293,6 +293,21 @@ Stop at node vdd searched again (G4)
    through and counted 16 wrong bits at each (``signoff sim``, 305 and 310 CPU seconds). The fault
    stays aimed at the ``column`` bench, the shortest one that catches it.
 
+   The ``array_rw`` deck of the array configuration, which has no sequencer, was run with
+   trapezoidal integration in a scratch folder: at tt it ran through, and at ss it stopped the
+   same way, 'trouble with node "vdd"' at 250.014 ns, 0.31 ns after the source of SAE began to
+   rise in the read of row 11. So the kit gates of the sequencer are not needed for the stop, and
+   the moment that every stop shares is the firing of the sense amplifiers in a read.
+
+   Trapezoidal integration in the ``access`` deck at ``reltol=1e-4`` ran each of its nine runs
+   through and gave every figure within 1.2 % of Gear's (the largest move was split_slow_mv of the
+   second mismatch sample at ss, 383.8 to 379.1 mV), in 393 to 453 CPU seconds a run against 526
+   s for Gear at tt, each deck run directly by ngspice on a machine with seven other runs. The
+   ``access`` deck now runs that way. At ``reltol=5e-4`` trapezoidal integration ran through at
+   tt in 262 s, but t_fast_ns read 1.856 against 1.771 ns, so it was not used. The write-mux
+   fault in the ``access`` bench at these settings ran through and counted 16 wrong bits at tt
+   and at ss (``signoff sim`` on a patched copy, 442 and 457 CPU seconds).
+
 Macro transient too slow for the run limit
    ``access`` bench at tt took 13.6 CPU minutes for 102 ns with ``reltol=1e-4`` and a 10 ps
    step limit, which would put the march near 100 minutes. Fix: KLU, default ``reltol`` and a

@@ -295,7 +295,7 @@ its Python module, Magic and Netgen, GNU make, Python 3 with pytest, the IHP SG1
 |---|---|
 | `make` | Synthesises the sequencer and writes its SPICE view into `build/rtl`, draws the array into `build/layout/array.gds`, and types out the array schematic, the array contents, the margin benches and the model's includes |
 | `make sim` | Runs the access bench at typical through `signoff sim` (writes and reads at both speeds, about 20 CPU minutes on the extracted array) and prints its figures |
-| `make test` | The unit tests, the sequencer's Icarus smoke bench on the RTL and on the netlist, then `signoff run` on `signoff/fusarow.toml` and, at the same time on three cores, on `signoff/array.toml`, whose log follows |
+| `make test` | The unit tests, the sequencer's Icarus smoke bench on the RTL and on the netlist, then `signoff run` on `signoff/fusarow.toml` on all cores but one and, at the same time on two cores, on `signoff/array.toml`, whose log follows |
 | `make march` | Runs the march at typical, once per speed |
 | `make records` | Runs the model bench at ff, at ss and at tt for 1.08, 1.2 and 1.32 V, and writes the model's long records into `build/model/records` |
 | `make plots` | Runs a short wake-up from a collapsed VDDP at tt and draws the datasheet's plots into `doc/` from the last `signoff run` and the model's records (needs matplotlib) |
@@ -325,9 +325,13 @@ The wake bench delays copies of READY in XSPICE buffers, so that its first CLK e
 after READY at its source (about 1.37 ns at the pins at ss), and its collapsed case uses a bench
 switch of 100 ohm on VDDP during the second sleep. The wake and sleep benches take steps of up to
 10 ns while the clock is stopped and VDDP decays, and of at most 1 ns around every access, wake-up
-and sleep entry. Every bench runs with Gear integration, KLU and `reltol=5e-4`, except the access
-bench, which runs at `reltol=1e-4`, because at 5e-4 six of its twenty runs stopped with 'timestep
-too small' (`doc/failures.rst`).
+and sleep entry. Every bench runs with Gear integration, KLU and `reltol=5e-4`, with three
+exceptions (`doc/failures.rst`). The access bench runs at `reltol=1e-4`, because at 5e-4 six of its
+twenty runs stopped with 'timestep too small', and with trapezoidal integration, which gave every
+figure of Gear's within 1.2 % there in three quarters of the CPU time. The march runs with
+trapezoidal integration at `reltol=5e-4`, since it judges wrong bits only. The wake bench sets
+`xtrtol=3`, because its XSPICE buffers would otherwise make ngspice take `trtol=1` for the whole
+deck, where every other bench runs at the default of 7.
 
 | Bench | Figures | Corners | CPU time of one run |
 |---|---|---|---|
@@ -390,7 +394,7 @@ Each fault is a patch under `tests/faults/` that `signoff run` applies to a copy
 | `model/fusarow.sv` | The real-number model of the macro: its equations and a behavioural macro around the sequencer |
 | `flow/` | The sequencer's run through the kit's stock OpenROAD flow: script, configuration, SDC and post-CTS step |
 | `scripts/` | Sequencer build and SPICE view writer, the array writer (schematic and contents), the margin bench writer, the model bench with its include writer and records, the datasheet plots |
-| `benches/` | ngspice decks, written by hand, and the includes that they share (`*.inc`, and `*.ctl` for control lines). Typed out by scripts: `array_contents.inc` and `array_rw_contents.inc` by `scripts/gen_array.py`, `snm.sp`, `wm.sp` and `wm_cells.inc` by `scripts/gen_margin_decks.py`, and `model_top.inc`, `model_top_path.inc`, `model_array_path.inc` and `model_drivers.inc` by `scripts/gen_model_decks.py`. The model's Icarus benches and the logic bench `seq_tb` with its script |
+| `benches/` | ngspice decks, written by hand, and the includes that they share (`*.inc`, and `*.ctl` for control lines). Typed out by scripts: `array_contents.inc` and `array_rw_contents.inc` by `scripts/gen_array.py`, `snm.sp`, `snm_cells.inc`, `wm.sp` and `wm_cells.inc` by `scripts/gen_margin_decks.py`, and `model_top.inc`, `model_top_path.inc`, `model_array_path.inc` and `model_drivers.inc` by `scripts/gen_model_decks.py`. The model's Icarus benches and the logic bench `seq_tb` with its script |
 | `tools/margins.py` | SNM and write-margin extraction and statistics |
 | `tools/rules.py` | The project's own measurement of LU.b and the wide-metal spacing rules on a GDS |
 | `signoff/` | The two configurations (`fusarow.toml` of kind models, `array.toml` of kind analog), the locked limits and the pending list |
