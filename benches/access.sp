@@ -10,7 +10,7 @@ Fusarow read access at the farthest cell
 
 * Tighten reltol in this deck alone. At the configuration's 5e-4 three of nine runs stopped with
 * 'timestep too small' at node vdd as DONE entered the sequencer in a read, and under 1e-4 every
-* run went through. Trapezoidal integration gives the figures of Gear within 1 % at this
+* run went through. Trapezoidal integration gives the figures of Gear within 1.2 % at this
 * tolerance in three quarters of the CPU time.
 .option reltol=1e-4 method=trap
 

@@ -161,7 +161,7 @@ line clamps and the isolation gates and switches the header off. VDDP decays whi
 its data on VDDA. You must hold EN low from SLEEP rising until READY is high again.
 
 A CLK edge less than 1 ns after SLEEP rises may or may not start an access, and either way no word
-is damaged. In the ``sleep_write`` bench at ss (``.ci/run`` of commit 16f7cf5, extracted array)
+is damaged. In the ``sleep_write`` bench at ss (``.ci/run`` of commit b8ec0ad, extracted array)
 SLEEP rose 0.15 ns before a write's edge. The write was accepted and completed whole, the macro
 went to sleep, and no other word changed.
 
@@ -223,7 +223,7 @@ The figures are checked at five corners. Passives are the kit's typical values u
      - typical
 
 The table below gives the limits of the specification and the worst figure over the corners. The
-figures come from one ``.ci/run`` of commit 16f7cf5. In that run every macro bench simulates the
+figures come from one ``.ci/run`` of commit b8ec0ad. In that run every macro bench simulates the
 drawn array as its extracted layout (capacitance only) and the periphery as its schematic with
 estimated wire loads. The cell margins come from the bitcell schematic with the kit's mismatch on
 every transistor.
@@ -239,17 +239,17 @@ every transistor.
      - Source
    * - access_fast
      - at most 5 ns
-     - 2.90 ns
+     - 2.91 ns
      - ss
      - extracted array
    * - access_slow
      - at most 10 ns
-     - 3.45 ns
+     - 3.43 ns
      - ss
      - extracted array
    * - split_slow
      - at least 120 mV
-     - 321 mV
+     - 319 mV
      - sf
      - extracted array
    * - function_corners
@@ -269,12 +269,12 @@ every transistor.
      - schematic with mismatch
    * - wm_4sigma
      - at least 100 mV
-     - 309.6 mV
+     - 309.4 mV
      - ss, sample 1
      - schematic with mismatch
    * - wake
      - at most 20 ns
-     - 10.58 ns
+     - 10.66 ns
      - ss
      - extracted array
    * - retention
@@ -294,8 +294,8 @@ every transistor.
      - extracted array
    * - model_agreement
      - at most 15 %
-     - 0.94 %
-     - fs
+     - 1.74 %
+     - ss
      - model against one read on the extracted array
    * - logic_bench
      - 0 failures
@@ -324,7 +324,7 @@ every transistor.
      - kit's OpenROAD flow, 5 % derate
    * - wake_stretch (stretch)
      - at most 10 ns
-     - 10.58 ns
+     - 10.66 ns
      - ss
      - extracted array, missed
    * - rsnm_6sigma (stretch)
@@ -341,7 +341,7 @@ with every Q bit toggling, writes, checks that Q holds through the write, and re
 access time runs from CLK rising at the pin to the last Q bit valid. The split is the bitline
 difference at sense enable.
 
-Source: ``access`` bench, ``.ci/run`` of commit 16f7cf5, extracted array.
+Source: ``access`` bench, ``.ci/run`` of commit b8ec0ad, extracted array.
 
 .. list-table::
    :header-rows: 1
@@ -354,38 +354,38 @@ Source: ``access`` bench, ``.ci/run`` of commit 16f7cf5, extracted array.
      - Errors
    * - tt
      - 1.77
-     - 2.10
-     - 269
-     - 559
+     - 2.09
+     - 268
+     - 555
      - 0
    * - ss
-     - 2.90
-     - 3.45
+     - 2.91
+     - 3.43
      - 220
      - 352
      - 0
    * - ff
-     - 1.22
+     - 1.23
      - 1.46
      - 281
-     - 607
+     - 605
      - 0
    * - sf
-     - 2.22
-     - 2.65
+     - 2.24
+     - 2.64
      - 204
-     - 321
+     - 319
      - 0
    * - fs
-     - 2.28
+     - 2.30
      - 2.70
-     - 275
-     - 636
+     - 276
+     - 634
      - 0
 
 With the kit's mismatch on every transistor, the same bench read every bit correctly at ss and sf,
-two samples each. The fast access time was 2.91 to 2.94 ns at ss and 2.23 to 2.28 ns at sf, and
-the smallest slow split was 307 mV (ss, sample 1).
+two samples each. The fast access time was 2.90 to 2.94 ns at ss and 2.24 to 2.28 ns at sf, and
+the smallest slow split was 305 mV (ss, sample 1).
 
 Cell margins
 ~~~~~~~~~~~~
@@ -395,7 +395,7 @@ shift on the devices that the stored data holds on. Read SNM comes from butterfl
 write margin from bitline write-trip sweeps. Each figure is the sample mean minus 4 or 6 standard
 deviations in the worse storage state.
 
-Source: ``snm`` and ``wm`` benches, ``.ci/run`` of commit 16f7cf5, bitcell schematic with mismatch.
+Source: ``snm`` and ``wm`` benches, ``.ci/run`` of commit b8ec0ad, bitcell schematic with mismatch.
 
 .. list-table::
    :header-rows: 1
@@ -407,23 +407,23 @@ Source: ``snm`` and ``wm`` benches, ``.ci/run`` of commit 16f7cf5, bitcell schem
    * - tt
      - 120.9, 115.1
      - 95.2, 86.6
-     - 407.3, 408.2
+     - 407.4, 408.2
    * - ss
      - 168.4, 164.0
      - 142.3, 135.8
-     - 309.6, 310.2
+     - 309.4, 310.0
    * - ff
      - 64.7, 57.9
      - 39.0, 28.9
-     - 494.7, 495.7
+     - 494.4, 495.4
    * - sf
      - 161.4, 156.3
      - 135.1, 127.6
-     - 320.2, 321.1
+     - 320.3, 321.3
    * - fs
      - 76.5, 70.0
      - 51.1, 41.5
-     - 487.5, 488.5
+     - 487.4, 488.3
 
 Each cell gives samples 1 and 2, in that order.
 
@@ -434,7 +434,7 @@ The wake bench wakes the macro twice, once after 1 µs of sleep and once from a 
 switch discharged during the second sleep. It reports the worse of the two. Retention is judged on
 all 256 storage nodes and on the first reads after each wake.
 
-Source: ``wake`` bench, ``.ci/run`` of commit 16f7cf5, extracted array.
+Source: ``wake`` bench, ``.ci/run`` of commit b8ec0ad, extracted array.
 
 .. list-table::
    :header-rows: 1
@@ -445,29 +445,29 @@ Source: ``wake`` bench, ``.ci/run`` of commit 16f7cf5, extracted array.
      - From a collapsed VDDP (ns)
      - Data retained
    * - tt
-     - 7.06
-     - 6.40
-     - 7.06
+     - 7.09
+     - 6.45
+     - 7.09
      - yes
    * - ss
-     - 10.58
-     - 9.70
-     - 10.58
+     - 10.66
+     - 9.79
+     - 10.66
      - yes
    * - ff
-     - 5.33
-     - 4.87
-     - 5.33
+     - 5.36
+     - 4.91
+     - 5.36
      - yes
    * - sf
-     - 8.43
-     - 7.75
-     - 8.43
+     - 8.46
+     - 7.81
+     - 8.46
      - yes
    * - fs
-     - 8.80
-     - 7.97
-     - 8.80
+     - 8.87
+     - 8.03
+     - 8.87
      - yes
 
 Supply currents
@@ -477,7 +477,7 @@ The sleep bench runs at ff, where leakage is highest. It sleeps twice for 20 µs
 larger settled current. The power bench runs at tt with alternating fast reads and writes at
 100 MHz.
 
-Source: ``sleep`` and ``power`` benches, ``.ci/run`` of commit 16f7cf5, extracted array.
+Source: ``sleep`` and ``power`` benches, ``.ci/run`` of commit b8ec0ad, extracted array.
 
 .. list-table::
    :header-rows: 1
@@ -512,7 +512,7 @@ gates nothing.
    * - Row or check
      - Reason
    * - wake_stretch (stretch)
-     - Missed at ss, 10.58 ns against 10 ns, after three recorded attempts. It is met at tt, ff, sf
+     - Missed at ss, 10.66 ns against 10 ns, after three recorded attempts. It is met at tt, ff, sf
        and fs.
    * - fault powergate_header_width_slip
      - A header drawn 200 µm wide in place of 20 µm raises the model's sleep current at ff only
@@ -533,7 +533,7 @@ The real-number model gives access time per speed, wake-up time and sleep curren
 that block simulations make at each corner. Its fast access time is compared with the transistors
 at each corner, and the specification allows at most 15 % between them.
 
-Source: ``model`` bench, ``.ci/run`` of commit 16f7cf5. The model's parameters come from block
+Source: ``model`` bench, ``.ci/run`` of commit b8ec0ad. The model's parameters come from block
 simulations with the extracted array's wire loads, and the transistor access time from one fast
 read of the whole macro with the extracted array. The wake-up time is to the first read clocked
 1 ns after READY, from a collapsed VDDP, at the corner's temperature. The sleep current is at the
@@ -550,39 +550,39 @@ corner's process and supply and 85 °C, with VDDP collapsed.
      - Wake-up, model (ns)
      - Sleep current at 85 °C, model (µA)
    * - tt
-     - 1.707
-     - 1.708
-     - 0.05
-     - 2.051
-     - 6.76
+     - 1.711
+     - 1.741
+     - 1.74
+     - 2.061
+     - 6.79
      - 0.244
    * - ss
-     - 2.801
-     - 2.804
-     - 0.09
-     - 3.343
-     - 10.22
+     - 2.809
+     - 2.859
+     - 1.74
+     - 3.359
+     - 10.30
      - 0.028
    * - ff
-     - 1.177
-     - 1.185
-     - 0.70
-     - 1.422
-     - 5.08
+     - 1.197
+     - 1.189
+     - 0.67
+     - 1.446
+     - 5.12
      - 1.729
    * - sf
-     - 2.165
-     - 2.166
-     - 0.07
-     - 2.595
-     - 8.10
+     - 2.188
+     - 2.195
+     - 0.34
+     - 2.623
+     - 8.17
      - 0.351
    * - fs
-     - 2.188
-     - 2.209
-     - 0.94
-     - 2.625
-     - 8.40
+     - 2.216
+     - 2.208
+     - 0.37
+     - 2.660
+     - 8.47
      - 0.289
 
 Sequencer logic and flow
@@ -596,7 +596,7 @@ edge in 20 ps steps. The flow check ``seq_flow`` takes the RTL through the kit's
 flow with a 10 ns clock, the pin rules as input delays and a 5 % derate, and times the routed
 block at the flow's slow (1.08 V, 125 °C) and fast (1.32 V, -40 °C) Liberty corners.
 
-Source: ``seq_tb`` and ``seq_flow`` benches, ``.ci/run`` of commit 16f7cf5.
+Source: ``seq_tb`` and ``seq_flow`` benches, ``.ci/run`` of commit b8ec0ad.
 
 .. list-table::
    :header-rows: 1
@@ -666,7 +666,9 @@ Plots
 ``make plots`` draws the first four plots with ``scripts/plot_datasheet.py`` from the last
 signoff run in ``build/signoff/fusarow``, the model's records in ``build/model/records`` and the
 wake-up waveform run. The plots here were drawn from the ``.ci/run`` of commit 16f7cf5, the
-``make records`` run of commit f14cabd and a ``make wake-waveform`` run of commit 16f7cf5.
+``make records`` run of commit f14cabd and a ``make wake-waveform`` run of commit 16f7cf5, so
+the access and wake-up plots differ from the tables above, which come from commit b8ec0ad, by the
+solver settings changed since: by about 1 % in access and 0.8 % in wake-up time.
 ``make doc/array_layout.png`` draws the last one.
 
 .. figure:: access_time.png
@@ -685,7 +687,8 @@ wake-up waveform run. The plots here were drawn from the ``.ci/run`` of commit 1
    Wake-up from a collapsed VDDP at tt on the extracted array. ``make wake-waveform`` runs a
    shortened copy of the wake bench, with one sleep of 200 ns in which a bench switch discharges
    VDDP, and keeps the waveform in ``build/datasheet``. In that run the macro woke in 7.04 ns,
-   against 7.06 ns in the full wake bench, and both reads after the wake were correct.
+   against 7.06 ns in the full wake bench of the same commit, and both reads after the wake were
+   correct.
 
 .. figure:: sleep_current.png
 

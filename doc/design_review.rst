@@ -327,22 +327,33 @@ load and the drawn periphery, and are not yet repaired.
        decks clock their first access at 16, 14 and 14 ns in place of 20 ns (READY rises 5.4 ns
        after reset at ss). The write margin places each cell's trip with one coarse sweep and then
        sweeps a window around it. The model's and the detector's decks run at the configuration's
-       tolerance, and the wake bench steps up to 10 ns while the clock is stopped.
-     - Wall and CPU time of the whole ``.ci/run`` and of every bench, in the README.
+       tolerance, and the wake bench steps up to 10 ns while the clock is stopped. The ``access``
+       and ``march`` decks integrate trapezoidally, and the wake deck sets ``xtrtol=3`` in place
+       of the ``trtol=1`` that its XSPICE buffers forced (``doc/failures.rst``, CI over its CPU
+       budget).
+     - Wall and CPU time of the whole ``.ci/run`` and of every bench, in the README: the
+       ``.ci/run`` of b8ec0ad took 48 minutes of wall time and 330 CPU minutes on eight cores.
    * - G4
      - The cause of 'timestep too small' at node vdd was unknown, and the ``access`` deck alone
        ran at ``reltol=1e-4``.
      - medium
      - Searched again (``doc/failures.rst``): the stops come as DONE enters the sequencer in a
        read, Newton's method fails at that state for any step, and neither the MIM model, a node
-       without capacitance nor the supply's time constant is the cause. The device was not found.
-       The ``access`` deck keeps ``reltol=1e-4``, under which each of its runs went through, and
-       every other bench runs at the configuration's ``reltol=5e-4``.
+       without capacitance nor the supply's time constant is the cause. The ``array_rw`` deck, which has no sequencer, stopped the same way under trapezoidal
+       integration at ss, 0.31 ns after SAE began to rise in a read, so every stop comes as the
+       sense amplifiers fire. The ``access`` deck keeps ``reltol=1e-4``, under which each of its
+       runs went through, now with trapezoidal integration, and every other bench runs at the
+       configuration's ``reltol=5e-4``. Not closed: the device was not found.
      - The ``access`` rows at every corner and both mismatch rows. The write-mux fault counted 16
-       wrong bits in the ``access`` bench at tt and ss on a patched copy.
+       wrong bits in the ``access`` bench at tt and ss on a patched copy, at the deck's settings.
    * - G8
      - ``make sim`` took about 20 CPU minutes, because it also ran the two mismatch samples of
        the bench's mismatch row.
      - low
-     - ``make sim`` runs the ``access`` bench at tt without mismatch (``--samples 0``).
-     - ``make sim`` timed in the README.
+     - ``make sim`` runs the ``access`` bench at tt without mismatch (``--samples 0``), with the
+       deck's trapezoidal integration. Not closed: it took 479 CPU seconds (8.0 minutes) alone on
+       the machine, over the 5 minutes, because the deck's eight accesses and reset need about 3100
+       time points at ``reltol=1e-4``. At the configuration's tolerance the deck stops with Gear (G4)
+       and reads t_fast_ns 4.8 % long with trapezoidal integration.
+     - ``make sim`` timed in the README: 564 CPU seconds at 0683e93 with Gear and 479 s at
+       b8ec0ad with trapezoidal integration, each alone on the machine.

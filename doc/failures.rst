@@ -119,6 +119,9 @@ Array bench over the run time-out in CI
    other cell of the column one way only and saves about a quarter of the CPU time. The kept
    sequence writes every cell of the column both ways. In the ``.ci/run`` of commit e26a42f its
    runs took 20 to 28 minutes of wall time each, three at a time, with 0 errors at every corner.
+   The hand-written deck of commit 8b865a1 left the time-out out of ``signoff/array.toml``, so the
+   bench runs under the default 30 minutes again; in the ``.ci/run`` of commit b8ec0ad its runs
+   took 14 to 18 minutes of wall time each, two at a time.
 
 Replica in the array bench made its row a schematic row
    The first ``array_rw`` timed sense enable from the project's replica. The replica is built from
@@ -297,16 +300,40 @@ Stop at node vdd searched again (G4)
    trapezoidal integration in a scratch folder: at tt it ran through, and at ss it stopped the
    same way, 'trouble with node "vdd"' at 250.014 ns, 0.31 ns after the source of SAE began to
    rise in the read of row 11. So the kit gates of the sequencer are not needed for the stop, and
-   the moment that every stop shares is the firing of the sense amplifiers in a read.
+   the moment that every stop shares is the firing of the sense amplifiers in a read, as in the
+   shorter ``array_rw`` sequence that stopped while sense enable rose (Array bench over the run
+   time-out in CI).
 
    Trapezoidal integration in the ``access`` deck at ``reltol=1e-4`` ran each of its nine runs
    through and gave every figure within 1.2 % of Gear's (the largest move was split_slow_mv of the
    second mismatch sample at ss, 383.8 to 379.1 mV), in 393 to 453 CPU seconds a run against 526
-   s for Gear at tt, each deck run directly by ngspice on a machine with seven other runs. The
+   s for Gear at tt, each deck run directly by ngspice on a machine with up to seven other runs. The
    ``access`` deck now runs that way. At ``reltol=5e-4`` trapezoidal integration ran through at
    tt in 262 s, but t_fast_ns read 1.856 against 1.771 ns, so it was not used. The write-mux
    fault in the ``access`` bench at these settings ran through and counted 16 wrong bits at tt
    and at ss (``signoff sim`` on a patched copy, 442 and 457 CPU seconds).
+
+CI over its CPU budget (G1)
+   The ``.ci/run`` of commit 0683e93, with every macro bench on the shared includes and the write
+   margin from windows, took 3246 s of wall time and 385.8 CPU minutes on eight cores (user 384.4,
+   system 1.4), over the 350 CPU minutes of the budget. The macro's runs took 96 CPU minutes in the
+   nine ``access`` runs, 89 in the two ``march`` runs, 69 in the five ``wake`` runs and 34 in the
+   five ``model`` runs, by ngspice's ``rusage``, and the five ``array_rw`` runs about 80 minutes of
+   wall time. ``access`` at tt took 670 CPU seconds there and 564 s alone (``make sim`` on the
+   quiet machine after it). Counting time points showed where a run spends: in the ``access`` deck
+   at tt each access took about 350 of its 3268 accepted points in the 6 ns around its CLK edge and
+   60 around its input change, and the idle time between accesses about 5, so cutting idle time
+   would not help. Fix: trapezoidal integration in the ``access`` deck at its ``reltol=1e-4``
+   (figures within 1.2 %, three quarters of the CPU time) and in the ``march`` at the
+   configuration's tolerance (no wrong bit at either speed, 1628 and 1757 CPU seconds beside other
+   runs, against 2557 and 2779 s in that CI), and ``xtrtol=3`` in the ``wake`` deck, whose XSPICE
+   buffers had forced ``trtol=1`` on it (every run through, 500 to 557 CPU seconds, t_wake_ns 0.4
+   to 0.8 % longer, 10.662 against 10.576 ns at ss). A trial with ``xtrtol=7``, the other benches'
+   ``trtol``, had stopped with 'timestep too small' at ff. Trapezoidal integration was not taken
+   for the ``array_rw`` bench, whose run at ss then stopped (see above), nor for the wake bench,
+   whose figures are times at the configuration's tolerance, where trapezoidal integration read
+   the access 4.8 % long. The ``.ci/run`` of commit b8ec0ad then took 2869 s of wall time and 330
+   CPU minutes, with every row that passed before still passing.
 
 Macro transient too slow for the run limit
    ``access`` bench at tt took 13.6 CPU minutes for 102 ns with ``reltol=1e-4`` and a 10 ps

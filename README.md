@@ -42,7 +42,7 @@ sg13g2_stdcell at build time and simulated as transistors in every macro bench.
 
 ## Results
 
-The figures below come from one `.ci/run` on a clean clone of commit 16f7cf5, with `../shared`
+The figures below come from one `.ci/run` on a clean clone of commit b8ec0ad, with `../shared`
 beside it and an empty HOME, on eight cores. It ended with exit 0: SIGNOFF OPEN for the macro,
 whose 33 specification items all passed and whose one failing item is the listed fault miss on
 `signoff/pending`, and SIGNOFF PASS for the array. Every macro bench in
@@ -55,24 +55,24 @@ run the halfcell schematic, as the specification asks.
 
 | Row | Limit | Figure | Where | Bench | Status |
 |---|---|---|---|---|---|
-| access_fast | at most 5 ns | 2.90 ns | ss | access | met, extracted array |
-| access_slow | at most 10 ns | 3.45 ns | ss | access | met, extracted array |
-| split_slow | at least 120 mV | 321 mV | sf | access | met, extracted array |
+| access_fast | at most 5 ns | 2.91 ns | ss | access | met, extracted array |
+| access_slow | at most 10 ns | 3.43 ns | ss | access | met, extracted array |
+| split_slow | at least 120 mV | 319 mV | sf | access | met, extracted array |
 | function_corners | 0 errors | 0 | every corner | access | met, extracted array |
 | function_typical | 0 errors | 0 | tt, both speeds (36 reads each) | march | met, extracted array |
 | rsnm_4sigma | at least 40 mV | 57.9 mV | ff, sample 2 | snm | met, schematic with mismatch |
-| wm_4sigma | at least 100 mV | 309.6 mV | ss, sample 1 | wm | met, schematic with mismatch |
-| wake | at most 20 ns | 10.58 ns | ss | wake | met, extracted array |
+| wm_4sigma | at least 100 mV | 309.4 mV | ss, sample 1 | wm | met, schematic with mismatch |
+| wake | at most 20 ns | 10.66 ns | ss | wake | met, extracted array |
 | retention | 1 | 1 | every corner | wake | met, extracted array |
 | sleep_current | at most 2 uA | 1.569 uA | ff | sleep | met, extracted array |
 | supply_current | at most 400 uA | 236 uA | tt | power | met, extracted array |
-| model_agreement | at most 15 % | 0.94 % | fs | model | met, model from block simulations against one read of the macro, extracted array |
+| model_agreement | at most 15 % | 1.74 % | ss | model | met, model from block simulations against one read of the macro, extracted array |
 | logic_bench | 0 failures | 0 | RTL and netlist | seq_tb | met, Icarus around the model |
 | logic_reset | 0 unknown outputs | 0 | RTL and netlist | seq_tb | met, Icarus around the model |
 | flow_violations | 0 | 0 | | seq_flow | met, routed sequencer |
 | flow_setup | at least 0 ns | 0.023 ns | slow Liberty corner, 1.08 V, 125 °C | seq_flow | met, routed sequencer |
 | flow_hold | at least 0 ns | 0.093 ns | fast Liberty corner, 1.32 V, -40 °C | seq_flow | met, routed sequencer |
-| wake_stretch (stretch) | at most 10 ns | 10.58 ns | ss | wake | missed at ss after three recorded attempts, met at tt, ff, sf and fs |
+| wake_stretch (stretch) | at most 10 ns | 10.66 ns | ss | wake | missed at ss after three recorded attempts, met at tt, ff, sf and fs |
 | rsnm_6sigma (stretch) | at least 0 mV | 28.9 mV | ff, sample 2 | snm | met, schematic with mismatch |
 | array_function (array) | 0 errors | 0 | every corner | array_rw | met, extracted array |
 
@@ -85,17 +85,17 @@ These rows are the project's own (`doc/design_review.rst`).
 
 | Row | Limit | Figure | Where | Bench | Status |
 |---|---|---|---|---|---|
-| wl_sae_ratio | 1.8 to 2.2 | 1.87 to 2.05 | fs, sf | access | met, extracted array |
+| wl_sae_ratio | 1.8 to 2.2 | 1.86 to 2.04 | fs, sf | access | met, extracted array |
 | precharge_after_wl | at least 0 ns | 0.57 ns | ff | access | met, extracted array |
 | precharge_after_sae | at least 0 ns | 0.16 ns | ff | access | met, extracted array |
-| split_gain | at least 1.3 | 1.57 | sf | access | met, extracted array |
+| split_gain | at least 1.3 | 1.56 | sf | access | met, extracted array |
 | sleep_during_read | 0 errors | 0 | every corner | wake | met, extracted array |
 | wake_cycle | 1 | 1 | every corner | wake | met, extracted array |
 | ready_order | 1 | 1 | every corner | wake | met, extracted array |
 | first_read | 0 errors | 0 | every corner | wake | met, extracted array |
 | detector_rise | 0.5 to 0.8 of VDD | 0.563 to 0.612 | fs, sf | detector | met, schematic |
 | detector_rise_cold | at least 0.575 of VDD | 0.604 | ss | detector | met, schematic |
-| detector_rise_margin | at least 50 mV | 80.8 mV | sf | detector | met, schematic |
+| detector_rise_margin | at least 50 mV | 80.7 mV | sf | detector | met, schematic |
 | detector_hysteresis | at least 100 mV | 323 mV | fs | detector | met, schematic |
 | column_function | 0 errors | 0 | every corner | column | met, schematic |
 | function_mismatch | 0 errors | 0 | ss and sf, 2 samples each | access | met, extracted array with mismatch |
@@ -111,26 +111,29 @@ again. It adds one error unless the slow split is at least 1.3 times the fast on
 
 | Corner | t_fast_ns | t_slow_ns | split_fast_mv | split_slow_mv | wl_sae_ratio | split_gain | pre_after_wl_ns | pre_after_sae_ns | errors |
 |---|---|---|---|---|---|---|---|---|---|
-| tt | 1.77 | 2.10 | 269 | 559 | 1.93 | 2.08 | 0.78 | 0.21 | 0 |
-| ss | 2.90 | 3.45 | 220 | 352 | 1.99 | 1.60 | 1.19 | 0.31 | 0 |
-| ff | 1.22 | 1.46 | 281 | 607 | 1.87 | 2.16 | 0.57 | 0.16 | 0 |
-| sf | 2.22 | 2.65 | 204 | 321 | 2.05 | 1.57 | 0.95 | 0.26 | 0 |
-| fs | 2.28 | 2.70 | 275 | 636 | 1.87 | 2.31 | 1.02 | 0.29 | 0 |
+| tt | 1.77 | 2.09 | 268 | 555 | 1.94 | 2.07 | 0.78 | 0.22 | 0 |
+| ss | 2.91 | 3.43 | 220 | 352 | 2.00 | 1.60 | 1.19 | 0.31 | 0 |
+| ff | 1.23 | 1.46 | 281 | 605 | 1.87 | 2.15 | 0.57 | 0.16 | 0 |
+| sf | 2.24 | 2.64 | 204 | 319 | 2.04 | 1.56 | 0.95 | 0.26 | 0 |
+| fs | 2.30 | 2.70 | 276 | 634 | 1.86 | 2.30 | 1.02 | 0.29 | 0 |
 
 The extracted bitlines are about three times the schematic's estimate, so the splits are smaller
 than on the schematic (fast split at sf 328 mV there) and the fast access at ss grew from 2.79
-to 2.90 ns. The second replica word line carries 32 fF, so the slow read waits about twice as long
-as the fast one at every corner (wl_sae_ratio 1.87 to 2.05).
+to 2.91 ns. The second replica word line carries 32 fF, so the slow read waits about twice as long
+as the fast one at every corner (wl_sae_ratio 1.86 to 2.04). The bench now integrates
+trapezoidally; against the Gear run of the CI of commit 0683e93 its figures moved by at most
+1.2 % (t_fast_ns at sf 2.218 to 2.241 ns, split_slow_mv of the second mismatch sample at ss 383.8
+to 379.1 mV).
 
 With the kit's mismatch on every transistor (row function_mismatch), the four runs read every bit
 correctly.
 
 | Run | t_fast_ns | split_fast_mv | split_slow_mv | errors |
 |---|---|---|---|---|
-| ss, sample 1 | 2.91 | 204 | 307 | 0 |
-| ss, sample 2 | 2.94 | 239 | 385 | 0 |
-| sf, sample 1 | 2.23 | 189 | 310 | 0 |
-| sf, sample 2 | 2.28 | 225 | 339 | 0 |
+| ss, sample 1 | 2.90 | 205 | 305 | 0 |
+| ss, sample 2 | 2.94 | 240 | 379 | 0 |
+| sf, sample 1 | 2.24 | 189 | 310 | 0 |
+| sf, sample 2 | 2.28 | 225 | 341 | 0 |
 
 ### Cell margins
 
@@ -140,11 +143,11 @@ that the stored data holds on, with the kit's mismatch on every device. The bitc
 
 | Corner | rsnm_m4s_mv (samples 1, 2) | rsnm_m6s_mv | wm_m4s_mv |
 |---|---|---|---|
-| tt | 120.9, 115.1 | 95.2, 86.6 | 407.3, 408.2 |
-| ss | 168.4, 164.0 | 142.3, 135.8 | 309.6, 310.2 |
-| ff | 64.7, 57.9 | 39.0, 28.9 | 494.7, 495.7 |
-| sf | 161.4, 156.3 | 135.1, 127.6 | 320.2, 321.1 |
-| fs | 76.5, 70.0 | 51.1, 41.5 | 487.5, 488.5 |
+| tt | 120.9, 115.1 | 95.2, 86.6 | 407.4, 408.2 |
+| ss | 168.4, 164.0 | 142.3, 135.8 | 309.4, 310.0 |
+| ff | 64.7, 57.9 | 39.0, 28.9 | 494.4, 495.4 |
+| sf | 161.4, 156.3 | 135.1, 127.6 | 320.3, 321.3 |
+| fs | 76.5, 70.0 | 51.1, 41.5 | 487.4, 488.3 |
 
 ### Sleep and wake-up
 
@@ -154,14 +157,17 @@ and on the first reads after each wake.
 
 | Corner | t_wake_ns | after 1 µs of sleep | from a collapsed VDDP | retained |
 |---|---|---|---|---|
-| tt | 7.06 | 6.40 | 7.06 | 1 |
-| ss | 10.58 | 9.70 | 10.58 | 1 |
-| ff | 5.33 | 4.87 | 5.33 | 1 |
-| sf | 8.43 | 7.75 | 8.43 | 1 |
-| fs | 8.80 | 7.97 | 8.80 | 1 |
+| tt | 7.09 | 6.45 | 7.09 | 1 |
+| ss | 10.66 | 9.79 | 10.66 | 1 |
+| ff | 5.36 | 4.91 | 5.36 | 1 |
+| sf | 8.46 | 7.81 | 8.46 | 1 |
+| fs | 8.87 | 8.03 | 8.87 | 1 |
 
-The wake_stretch row is missed at ss after three recorded attempts (`doc/failures.rst`). The
-sleep bench at ff sleeps twice and reports the larger settled current: 1.503 µA with Q all ones
+The wake bench now sets `xtrtol=3` in place of the `trtol=1` that its XSPICE buffers forced, and
+every wake-up time grew by 0.4 to 0.8 % against the CI of commit 0683e93 (10.576 to 10.662 ns at
+ss), more than the other benches' figures moved. Which of the two is nearer the exact solution
+was not checked. The wake_stretch row is missed at ss after three recorded attempts
+(`doc/failures.rst`). The sleep bench at ff sleeps twice and reports the larger settled current: 1.503 µA with Q all ones
 after a read, 1.569 µA with Q all zeros after a write of ones. VDDP settles at 0.178 V and
 drifts by 0.047 mV/µs over the last 2 µs of each 20 µs sleep.
 
@@ -178,18 +184,22 @@ VDDP collapsed, to the first read clocked 1 ns after READY, and the sleep curren
 
 | Corner | Fast access, model | Fast access, transistors | access_fast_error_pct | Slow access, model | Wake-up, model | Sleep current, model, 85 °C |
 |---|---|---|---|---|---|---|
-| tt | 1.707 ns | 1.708 ns | 0.05 | 2.051 ns | 6.76 ns | 0.244 µA |
-| ss | 2.801 ns | 2.804 ns | 0.09 | 3.343 ns | 10.22 ns | 0.028 µA |
-| ff | 1.177 ns | 1.185 ns | 0.70 | 1.422 ns | 5.08 ns | 1.729 µA |
-| sf | 2.165 ns | 2.166 ns | 0.07 | 2.595 ns | 8.10 ns | 0.351 µA |
-| fs | 2.188 ns | 2.209 ns | 0.94 | 2.625 ns | 8.40 ns | 0.289 µA |
+| tt | 1.711 ns | 1.741 ns | 1.74 | 2.061 ns | 6.79 ns | 0.244 µA |
+| ss | 2.809 ns | 2.859 ns | 1.74 | 3.359 ns | 10.30 ns | 0.028 µA |
+| ff | 1.197 ns | 1.189 ns | 0.67 | 1.446 ns | 5.12 ns | 1.729 µA |
+| sf | 2.188 ns | 2.195 ns | 0.34 | 2.623 ns | 8.17 ns | 0.351 µA |
+| fs | 2.216 ns | 2.208 ns | 0.37 | 2.660 ns | 8.47 ns | 0.289 µA |
 
-The single read of the model bench follows a read of the inverse word, where the access bench's
-timed read follows writes, so its transistor figure at ss is 2.80 ns against the access bench's
-2.90 ns. The model's sleep current holds VDDP at 0 V, where the header leaks most, so at ff it
-reads 1.729 µA against the sleep bench's 1.569 µA with VDDP settled. `doc/datasheet.rst` gives the
-model's records (sleep current against temperature, wake-up against the VDDP left, access time
-against supply).
+The model's decks run at the configuration's `reltol=5e-4`, where they ran at `1e-4` in the CI of
+commit 16f7cf5. Since then the transistor read moved by up to 2.0 % (2.804 to 2.859 ns at ss) and
+the model by up to 1.7 %, so access_fast_error_pct grew from 0.05 to 0.94 % to 0.34 to 1.74 %. No
+circuit changed between the two runs; the decks were also rewritten by hand on the shared includes,
+and the two causes were not run apart. The single read of the model bench follows a read of the
+inverse word, where the access bench's timed read follows writes, so its transistor figure at ss is
+2.86 ns against the access bench's 2.91 ns. The model's sleep current holds VDDP at 0 V, where the
+header leaks most, so at ff it reads 1.729 µA against the sleep bench's 1.569 µA with VDDP settled.
+`doc/datasheet.rst` gives the model's records (sleep current against temperature, wake-up against
+the VDDP left, access time against supply).
 
 ### Sequencer logic and flow
 
@@ -294,7 +304,7 @@ its Python module, Magic and Netgen, GNU make, Python 3 with pytest, the IHP SG1
 | Command | What it does |
 |---|---|
 | `make` | Synthesises the sequencer and writes its SPICE view into `build/rtl`, draws the array into `build/layout/array.gds`, and types out the array schematic, the array contents, the margin benches and the model's includes |
-| `make sim` | Runs the access bench at typical through `signoff sim` (writes and reads at both speeds, about 20 CPU minutes on the extracted array) and prints its figures |
+| `make sim` | Runs the access bench at typical through `signoff sim` (writes and reads at both speeds on the extracted array) and prints its figures. It took 479 CPU seconds (8.0 minutes) alone on the machine at commit b8ec0ad, over the 5 minutes that the design review asks (G8 in `doc/design_review.rst`) |
 | `make test` | The unit tests, the sequencer's Icarus smoke bench on the RTL and on the netlist, then `signoff run` on `signoff/fusarow.toml` on all cores but one and, at the same time on two cores, on `signoff/array.toml`, whose log follows |
 | `make march` | Runs the march at typical, once per speed |
 | `make records` | Runs the model bench at ff, at ss and at tt for 1.08, 1.2 and 1.32 V, and writes the model's long records into `build/model/records` |
@@ -335,41 +345,42 @@ deck, where every other bench runs at the default of 7.
 
 | Bench | Figures | Corners | CPU time of one run |
 |---|---|---|---|
-| access | t_fast_ns, t_slow_ns, split_slow_mv, errors, split_gain, wl_sae_ratio and the precharge gaps | all five, and ss and sf with two mismatch samples | 1045 to 1241 s, mismatch samples 713 to 783 s (CI) |
-| march | errors, over 32 writes, 32 reads and 4 writes and reads of the inverse | tt, once per speed | 2603 and 2806 s (CI); about 1360 s on the schematic |
-| snm | rsnm_m4s_mv, rsnm_m6s_mv, distributions | all five, two samples | 23 to 30 s (schematic, before this landing) |
-| wm | wm_m4s_mv, distributions | all five, two samples | 300 to 393 s (by hand) |
-| wake | t_wake_ns, retained, sleep_read_errors, first_read_errors, ready_order, wake_cycle | all five | 1210 to 1378 s (CI) |
-| sleep | i_sleep_ua in two held states, settled VDDP and its drift | ff | 896 s (CI) |
-| power | i_supply_ua | tt | 737 s (CI) |
-| column | errors, split, SAE to Q, Q held through writes | all five | 18 to 30 s (by hand) |
-| detector | rising and falling trip of PWR_OK, hysteresis, margin over the isolation gates | all five | 4 to 5 s (by hand) |
-| array_rw | errors, reads, smallest split at SAE | all five (array configuration) | 1013 to 1398 s (by hand); 20 to 28 minutes of wall time a run in CI, three at a time beside the macro's runs |
-| rules | largest LU.b tie distance, wide-metal spacing violations | one, repeated at each corner by signoff | under 10 s |
-| model | the model's access time per speed, wake-up time and sleep current at -40, 27 and 85 °C, the transistor access time and access_fast_error_pct, and every parameter | all five | 725 to 898 s over its eight decks (CI) |
-| model_sleep | block leakage at -40, 27 and 85 °C and the model's sleep current | ff | 40 s (CI) |
-| sleep_write | wrong words after SLEEP rises 0.15 ns before a write's edge | ss | 266 s (CI) |
-| seq_tb | failures and unknown_outputs of the sequencer's logic bench, RTL and netlist | one | about 3 s (by hand) |
-| seq_flow | route_violations, setup_slack_ns, hold_slack_ns | one | about 2 minutes of wall time on two threads (CI); 69 s wall and 87 CPU s alone (by hand) |
+| access | t_fast_ns, t_slow_ns, split_slow_mv, errors, split_gain, wl_sae_ratio and the precharge gaps | all five, and ss and sf with two mismatch samples | 451 to 496 s, mismatch samples 447 to 482 s |
+| march | errors, over 32 writes, 32 reads and 4 writes and reads of the inverse | tt, once per speed | 2000 and 2141 s |
+| snm | rsnm_m4s_mv, rsnm_m6s_mv, distributions | all five, two samples | 42 to 52 s of wall time |
+| wm | wm_m4s_mv, distributions | all five, two samples | 63 to 72 s of wall time |
+| wake | t_wake_ns, retained, sleep_read_errors, first_read_errors, ready_order, wake_cycle | all five | 594 to 669 s |
+| sleep | i_sleep_ua in two held states, settled VDDP and its drift | ff | 588 s |
+| power | i_supply_ua | tt | 441 s |
+| column | errors, split, SAE to Q, Q held through writes | all five | 28 to 33 s of wall time |
+| detector | rising and falling trip of PWR_OK, hysteresis, margin over the isolation gates | all five | 3 to 6 s of wall time |
+| array_rw | errors, reads, smallest split at SAE | all five (array configuration) | 841 to 1065 s of wall time, two at a time beside the macro's runs |
+| rules | largest LU.b tie distance, wide-metal spacing violations | one, repeated at each corner by signoff | 3 s of wall time |
+| model | the model's access time per speed, wake-up time and sleep current at -40, 27 and 85 °C, the transistor access time and access_fast_error_pct, and every parameter | all five | 376 to 434 s over its eight decks |
+| model_sleep | block leakage at -40, 27 and 85 °C and the model's sleep current | ff | 32 s |
+| sleep_write | wrong words after SLEEP rises 0.15 ns before a write's edge | ss | 166 s |
+| seq_tb | failures and unknown_outputs of the sequencer's logic bench, RTL and netlist | one | 2 s of wall time |
+| seq_flow | route_violations, setup_slack_ns, hold_slack_ns | one | 106 s of wall time on two threads |
 
-The CPU times marked CI are ngspice's own analysis time, printed by `rusage` at the end of each
-run of that `.ci/run`, beside seven other runs on eight cores. Those marked by hand are the user
-time of `signoff sim` runs of the same decks, taken with `/usr/bin/time` on the same loaded
-machine while the design was built. The extracted array makes a macro run about 1.5 times as
-long as on the schematic (access at tt: 578 against 374 CPU seconds, each beside other runs).
+Every figure in that column comes from the `.ci/run` of commit b8ec0ad, with eight or nine runs
+at a time on eight cores. A CPU time is ngspice's own analysis time, printed by `rusage` at the end
+of each run, summed over the decks of a run for the model. Benches that print no `rusage` are given
+as the wall time of their run folder, from its first file to its last. The same run's CPU time
+varies by up to about 20 % from one run to the next on this machine: `access` at tt took 670 CPU seconds
+in the CI of 0683e93 and 564 s alone after it, and at b8ec0ad 471 s in the CI and 479 s alone.
 
-The `.ci/run` of commit 16f7cf5 started at 04:37 on eight cores, on a clean clone with an empty
-HOME and nothing else running, and ended with exit 0 after 5482 s (91 minutes) of wall time and
-540 CPU minutes (user 538.9, system 1.1). That is over the plan's budget of 60 minutes of wall
-time and about 250 CPU minutes, and inside the 120-minute limit of a landing. The array
-configuration took about 48 minutes beside the macro's (spec check 2829 s, mostly the five
-`array_rw` runs). In the macro configuration the spec check took 5319 s and the fault check
-137 s. The two march runs are the tail: signoff queues the runs in the order of the locked rows,
-and the five `model` runs come before the march, so the march runs started about 40 minutes into
-the run and ended 84 and 89 minutes into it. The CI of commit e26a42f, before the model, took
-5242 s and 489 CPU minutes. The CI of commit 09cc853 failed after 6308 s because three `array_rw`
-runs passed signoff's default 30-minute time-out (`doc/failures.rst`); that bench now has an
-80-minute time-out.
+The `.ci/run` of commit b8ec0ad started at 14:35 on eight cores, on a clean clone with an empty
+HOME and nothing else running, and ended with exit 0 after 2869 s (48 minutes) of wall time and
+330 CPU minutes (user 328.8, system 1.3), within the budget of 60 minutes and 350 CPU minutes. By
+ngspice's `rusage`, the macro's runs took 70 CPU minutes in `access`, 69 in `march`, 53 in
+`wake`, 33 in `model`, 10 in `sleep` and 7 in `power`; by wall time, `wm` took 11 minutes, `snm`
+8 and the five `array_rw` runs 81 on two cores. The array configuration's spec check took 2821 s and is now the
+longer of the two; the macro's took 2546 s and its fault check 161 s. The CI of commit 0683e93,
+with every bench on Gear integration and the wake deck at `trtol=1`, took 3246 s and 385.8 CPU
+minutes (`doc/failures.rst`), and the CI of commit 16f7cf5 5482 s and 540 CPU minutes. The CI of
+commit 09cc853 failed after 6308 s because three `array_rw` runs passed signoff's default
+30-minute time-out. The hand-written `array_rw` deck runs under that default again, at 14 to 18
+minutes of wall time a run in the CI of b8ec0ad.
 
 ## Planted faults
 
