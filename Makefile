@@ -71,7 +71,7 @@ logic: all
 	vvp -n $(BUILD)/rtl/smoke_netlist.vvp
 
 # both configurations at once, the array's on two cores and the macro's on all but one; its log
-# follows the macro's. Runs far beyond the cores made every run's CPU time about 1.5 times longer.
+# follows the macro's
 CORES := $(shell nproc)
 ARRAY_CORES := $(if $(filter 1 2 3,$(CORES)),1,2)
 MACRO_CORES := $(shell echo $$(( $(CORES) > 1 ? $(CORES) - 1 : 1 )))

@@ -27,10 +27,11 @@ VINd5 d5_src 0 0
 VINd6 d6_src 0 0
 VINd7 d7_src 0 0
 
-* READY copies delayed in XSPICE buffers, as 0 to 1 V levels with 50 ps edges
 * XSPICE elements make ngspice take trtol=1 for the whole deck; xtrtol=3 keeps it under the
 * default of 7 that every other bench runs at, and saves a third of the time points.
 .option xtrtol=3
+
+* READY copies delayed in XSPICE buffers, as 0 to 1 V levels with 50 ps edges
 * The bridge senses READY with 1 ps of delay in place of its default 1 ns, which would push
 * every edge 1 ns later than named.
 AREADY [ready] [ready_digital] ready_sense

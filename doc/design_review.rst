@@ -339,9 +339,9 @@ load and the drawn periphery, and are not yet repaired.
      - medium
      - Searched again (``doc/failures.rst``): the stops come as DONE enters the sequencer in a
        read, Newton's method fails at that state for any step, and neither the MIM model, a node
-       without capacitance nor the supply's time constant is the cause. The ``array_rw`` deck, which has no sequencer, stopped the same way under trapezoidal
-       integration at ss, 0.31 ns after SAE began to rise in a read, so every stop comes as the
-       sense amplifiers fire. The ``access`` deck keeps ``reltol=1e-4``, under which each of its
+       without capacitance nor the supply's time constant is the cause. The ``array_rw`` deck,
+       which has no sequencer, stopped the same way under trapezoidal integration at ss, 0.31 ns
+       after SAE began to rise in a read, so each stop seen came as the sense amplifiers fired. The ``access`` deck keeps ``reltol=1e-4``, under which each of its
        runs went through, now with trapezoidal integration, and every other bench runs at the
        configuration's ``reltol=5e-4``. Not closed: the device was not found.
      - The ``access`` rows at every corner and both mismatch rows. The write-mux fault counted 16
