@@ -20,7 +20,7 @@ module model_tb;
   );
 
   int errors = 0;
-  real t_edge, t_q, access[2], t_sleep_fall, t_ready;
+  real t_edge, t_q, access[2], t_sleep_fall, t_ready, t_ready_rise, ready_after_read;
   string records;
 
   // Clock one access and time Q
@@ -48,6 +48,8 @@ module model_tb;
 
   always #5 CLK = ~CLK;
 
+  always @(posedge READY) t_ready_rise = $realtime;
+
   initial begin
     int fd;
 
@@ -63,6 +65,10 @@ module model_tb;
     access_once(1, 0, 5'd30, 8'ha5);
     access_once(0, 0, 5'd31, 8'h5a);
     access_once(0, 0, 5'd30, 8'ha5);
+
+    // Time READY's return after the fast read
+    wait (READY === 1'b1);
+    #0.001 ready_after_read = t_ready_rise - t_edge;
     access_once(0, 1, 5'd31, 8'h5a);
     access_once(0, 1, 5'd30, 8'ha5);
 
@@ -82,6 +88,7 @@ module model_tb;
     $display("access_fast_equation_ns = %.4f", dut.access_time(0));
     $display("access_slow_equation_ns = %.4f", dut.access_time(1));
     $display("ready_model_ns = %.4f", t_ready);
+    $display("ready_after_read_ns = %.4f", ready_after_read);
     $display("ready_equation_ns = %.4f", dut.ready_time(dut.temp));
     $display("wake_model_ns = %.4f", dut.ready_time(dut.temp) + 1.0 + dut.access_time(0));
     $display("ready_model_ns_m40 = %.4f", dut.ready_time(-40.0));

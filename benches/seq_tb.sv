@@ -56,11 +56,11 @@ module seq_tb;
   int n_event = 0;
   int n_clk, n_pre_up, n_pre_down, n_wlen_up, n_wlen_down, n_rwlen_up, n_rwlen_down;
   int n_done_up, n_rwloff_up, n_clamp_up, n_clamp_down, n_rclamp_up, n_rclamp_down;
-  int n_iso_up, n_iso_down, n_hdr_up, n_hdr_down, n_pwr_ok_up, n_ready_up, n_ready_down;
+  int n_iso_up, n_iso_down, n_hdr_up, n_hdr_down, n_pwr_ok_up, n_ready_up, n_ready_down, n_done_down;
   realtime t_clk, t_pre_up, t_pre_down, t_wlen_up, t_wlen_down, t_done_up, t_rwloff_up;
   realtime t_hdr_up, t_hdr_down, t_pwr_ok_up, t_ready_up, t_sleep_up, t_clamp_down;
   int wlen_pulses = 0, rwlen_pulses = 0, wren_pulses = 0, rd_pulses = 0, sae_pulses = 0;
-  int done_pulses = 0;
+  int done_pulses = 0, ready_rises = 0, busy_rises = 0;
   logic [3:0] row_at_wlen;
   logic [7:0] din_at_wlen;
   logic csel_at_wlen, spd_at_wlen;
@@ -73,6 +73,7 @@ module seq_tb;
   always @(posedge dut.RWLEN) begin n_rwlen_up = ++n_event; rwlen_pulses++; end
   always @(negedge dut.RWLEN) n_rwlen_down = ++n_event;
   always @(posedge dut.DONE) begin t_done_up = $realtime; n_done_up = ++n_event; done_pulses++; end
+  always @(negedge dut.DONE) n_done_down = ++n_event;
   always @(posedge dut.RWLOFF) begin t_rwloff_up = $realtime; n_rwloff_up = ++n_event; end
   always @(posedge dut.CLAMP) n_clamp_up = ++n_event;
   always @(negedge dut.CLAMP) begin t_clamp_down = $realtime; n_clamp_down = ++n_event; end
@@ -83,12 +84,13 @@ module seq_tb;
   always @(posedge dut.HDR) begin t_hdr_up = $realtime; n_hdr_up = ++n_event; end
   always @(negedge dut.HDR) begin t_hdr_down = $realtime; n_hdr_down = ++n_event; end
   always @(posedge dut.PWR_OK) begin t_pwr_ok_up = $realtime; n_pwr_ok_up = ++n_event; end
-  always @(posedge READY) begin t_ready_up = $realtime; n_ready_up = ++n_event; end
+  always @(posedge READY) begin t_ready_up = $realtime; n_ready_up = ++n_event; ready_rises++; end
   always @(negedge READY) n_ready_down = ++n_event;
   always @(posedge SLEEP) t_sleep_up = $realtime;
   always @(posedge dut.WREN) wren_pulses++;
   always @(posedge dut.RD) rd_pulses++;
   always @(posedge dut.SAE) sae_pulses++;
+  always @(posedge dut.u_seq.busy) busy_rises++;
   always @(dut.WL) word_lines_seen |= dut.WL;
 
   always @(posedge dut.WLEN) begin
@@ -241,16 +243,16 @@ module seq_tb;
   task automatic check_access(input string name, input bit write, input logic [4:0] address,
                               input logic [7:0] data, input bit speed, input int wlen_before,
                               input int rwlen_before, input int wren_before, input int rd_before,
-                              input int sae_before);
+                              input int sae_before, input int edge_event, input realtime edge_time);
     int errors;
     check(wlen_pulses == wlen_before + 1 && rwlen_pulses == rwlen_before + 1,
           $sformatf("%s: one WLEN and one RWLEN pulse (%0d, %0d)", name, wlen_pulses - wlen_before,
                     rwlen_pulses - rwlen_before));
-    check(n_clk < n_pre_up && n_pre_up < n_wlen_up && n_wlen_up < n_done_up
+    check(edge_event < n_pre_up && n_pre_up < n_wlen_up && n_wlen_up < n_done_up
           && n_done_up < n_wlen_down && n_wlen_down < n_rwloff_up && n_rwloff_up < n_pre_down,
           $sformatf("%s: order of CLK, PRE_N up %.2f, WLEN up %.2f, DONE %.2f, WLEN down %.2f, RWLOFF %.2f, PRE_N down %.2f ns",
-                    name, t_pre_up - t_clk, t_wlen_up - t_clk, t_done_up - t_clk,
-                    t_wlen_down - t_clk, t_rwloff_up - t_clk, t_pre_down - t_clk));
+                    name, t_pre_up - edge_time, t_wlen_up - edge_time, t_done_up - edge_time,
+                    t_wlen_down - edge_time, t_rwloff_up - edge_time, t_pre_down - edge_time));
     check(row_at_wlen === address[4:1] && csel_at_wlen === address[0] && spd_at_wlen === speed
           && (!write || din_at_wlen === data),
           $sformatf("%s: ROW %h CSEL %b SPD %b DIN %h captured", name, row_at_wlen, csel_at_wlen,
@@ -300,7 +302,7 @@ module seq_tb;
     #4 CLK = 0;
     #4;
     check_access(name, write, address, data, speed, wlen_before, rwlen_before, wren_before,
-                 rd_before, sae_before);
+                 rd_before, sae_before, n_clk, t_clk);
     access_write = 0;
     access_read = 0;
     q_may_change = 0;
@@ -383,12 +385,18 @@ module seq_tb;
 
   // Access first after READY
   // EN follows READY by 0.2 ns and CLK comes 1 ns after READY, the least the pin rules allow.
+  // The access lowers READY and raises it again, so the rise that it follows is kept beforehand.
   task automatic first_access(input string when, input bit write, input logic [4:0] address,
                               input logic [7:0] data, input bit speed);
+    int n_ready;
+    realtime t_ready;
     wait (READY === 1'b1);
-    #0.2 access(write, address, data, speed, 0.8);
-    check(n_clk > n_ready_up && t_clk - t_ready_up > 1.0 - 1e-6 && t_clk - t_ready_up < 1.0 + 1e-6,
-          $sformatf("first access %s, clocked %.3f ns after READY", when, t_clk - t_ready_up));
+    #0.2;
+    n_ready = n_ready_up;
+    t_ready = t_ready_up;
+    access(write, address, data, speed, 0.8);
+    check(n_clk > n_ready && t_clk - t_ready > 1.0 - 1e-6 && t_clk - t_ready < 1.0 + 1e-6,
+          $sformatf("first access %s, clocked %.3f ns after READY", when, t_clk - t_ready));
   endtask
 
   // Sweep SLEEP around one CLK edge
@@ -475,9 +483,116 @@ module seq_tb;
     first_access({"after ", name}, 0, address, 'x, 0);
   endtask
 
+  // Clock edges at short periods
+  // EN stays high and CLK runs at one period through a burst of edges with random accesses, so
+  // that edges fall inside the access before them. READY as the edge comes decides what must
+  // happen: with READY high the access runs, and with READY low every capture flop, BUSY, the
+  // word lines, the array and Q stay as they were. At the least period every edge must be taken.
+  int seed = 20260, early_taken[4], early_refused[4];
+  string early_kinds[4] = '{"fast read", "slow read", "fast write", "slow write"};
+
+  function automatic logic [15:0] captured();
+    return {dut.u_seq.ROW, dut.u_seq.CSEL, dut.u_seq.DIN, dut.u_seq.SPD, dut.u_seq.we_q, dut.u_seq.rd_q};
+  endfunction
+
+  task automatic early_edges(input real period, input int edges);
+    logic [15:0] held;
+    logic [4:0] address;
+    logic [7:0] data;
+    bit write, speed, ready, in_flight, seen;
+    int kind, wlen_before, rwlen_before, wren_before, rd_before, sae_before, busy_before;
+    int ready_rises_before, pre_up_before, edge_event;
+    realtime edge_time;
+    string name, access_name;
+
+    in_flight = 0;
+    rules_waived = 1;
+    EN = 1;
+
+    // Pass once more after the last edge to judge its access
+    for (int index = 0; index <= edges; index++) begin
+      // Drive the next access half a period ahead
+      if (index < edges) begin
+        WE = $random(seed);
+        SPEED = $random(seed);
+        A = $random(seed);
+        D = $random(seed);
+        if (WE && D === expected[A]) D = ~D;
+      end else EN = 0;
+      #(period / 2);
+
+      // Judge the access in flight once READY is back
+      if (in_flight && (READY === 1'b1 || index == edges)) begin
+        if (index == edges) begin
+          wait_ready_pin(seen);
+          check(seen, {access_name, ": READY rises after the burst"});
+        end
+        check_access(access_name, write, address, data, speed, wlen_before, rwlen_before,
+                     wren_before, rd_before, sae_before, edge_event, edge_time);
+        check(ready_rises == ready_rises_before + 1 && n_done_down > n_done_up
+              && n_done_up > edge_event && n_ready_up > n_done_down,
+              $sformatf("%s: READY low from the edge until DONE fell (%0d READY rises)", access_name,
+                        ready_rises - ready_rises_before));
+        access_write = 0;
+        access_read = 0;
+        q_may_change = 0;
+        in_flight = 0;
+      end
+      if (index == edges) break;
+
+      // Clock the edge
+      kind = {WE, SPEED};
+      name = $sformatf("%s at %.1f ns period, edge %0d", early_kinds[kind], period, index);
+      ready = READY;
+      held = captured();
+      busy_before = busy_rises;
+      pre_up_before = n_pre_up;
+      if (ready) begin
+        write = WE;
+        speed = SPEED;
+        address = A;
+        data = D;
+        wlen_before = wlen_pulses;
+        rwlen_before = rwlen_pulses;
+        wren_before = wren_pulses;
+        rd_before = rd_pulses;
+        sae_before = sae_pulses;
+        ready_rises_before = ready_rises;
+        access_write = write;
+        access_read = !write;
+        q_may_change = !write;
+        word_lines_seen = '0;
+      end
+      CLK = 1;
+      #0.01;
+
+      if (ready) begin
+        early_taken[kind]++;
+        edge_event = n_clk;
+        edge_time = t_clk;
+        access_name = {"early ", name};
+        name = $sformatf("%s of word %0d", name, address);
+        if (write) expected[address] = data;
+        else q_expected = expected[address];
+        in_flight = 1;
+        check(busy_rises == busy_before + 1 && READY === 1'b0
+              && captured() === {address[4:1], address[0], data, speed, write, !write},
+              $sformatf("%s: taken with READY high, BUSY set, READY low, inputs captured", name));
+      end else begin
+        early_refused[kind]++;
+        check(period < 10.0 - 1e-6 && captured() === held && busy_rises == busy_before
+              && n_pre_up == pre_up_before && t_ready_up != t_clk,
+              $sformatf("%s of word %0d: refused with READY low, nothing captured, BUSY and PRE_N unchanged",
+                        name, A));
+      end
+      #(period / 2 - 0.01) CLK = 0;
+    end
+    rules_waived = 0;
+  endtask
+
   // Run the cases
   initial begin
-    int wlen_before, rwlen_before;
+    int wlen_before, rwlen_before, taken = 0, refused = 0;
     logic [7:0] pattern;
 
     void'($value$plusargs("view=%s", view));
@@ -559,6 +674,21 @@ module seq_tb;
 
     $display("seq_tb: SLEEP swept around a write's CLK edge");
     for (int offset_ps = -1000; offset_ps <= 1000; offset_ps += 20) sleep_case(1, offset_ps);
+
+    $display("seq_tb: CLK edges from 10 ns down to 1 ns apart");
+    #10;
+    for (int step = 0; step <= 18; step++) begin
+      early_edges(10.0 - 0.5 * step, 24);
+      #10;
+    end
+    foreach (early_kinds[kind]) begin
+      check(early_taken[kind] > 0 && early_refused[kind] > 0,
+            $sformatf("early edges: %0d %s edges taken and %0d refused", early_taken[kind],
+                      early_kinds[kind], early_refused[kind]));
+      taken += early_taken[kind];
+      refused += early_refused[kind];
+    end
+    $display("seq_tb: early edges, %0d taken and %0d refused", taken, refused);
 
     $display("seq_tb: reads of every word at the end");
     for (int address = 0; address < 32; address++) access(0, address, 'x, address % 2);

@@ -330,15 +330,23 @@ module fusarow (
 
   // Delay READY by the wake-up handshake
   // The handshake is measured from DONE to READY, and DONE's own clearing in precharge is
-  // already modelled, so only the rest of it delays READY here.
+  // already modelled, so only the rest of it delays READY here. It belongs to the wake-up alone,
+  // so a rise while the sequencer is awake (the end of an access) follows READY_SEQ at once.
   real ready_delay;
+  bit waking = 1'b1;
+
+  always @(posedge CLAMP) waking = 1'b1;
 
   always @(READY_SEQ)
     if (READY_SEQ !== 1'b1) READY = 1'b0;
+    else if (!waking) READY = 1'b1;
     else begin
       ready_delay = delay_at(t_handshake[0], t_handshake[1], t_handshake[2], temp) - t_done_clear;
       #(ready_delay > 0.0 ? ready_delay : 0.0);
-      if (READY_SEQ === 1'b1) READY = 1'b1;
+      if (READY_SEQ === 1'b1) begin
+        READY = 1'b1;
+        waking = 1'b0;
+      end
     end
 
   initial begin

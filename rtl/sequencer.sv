@@ -31,7 +31,7 @@ module sequencer (
   logic accept, accept_drive, busy, busy_rst_n, data_rst_n, we_q, rd_q, active;
   logic iso_in, iso_in_n, done_i, rwloff_i, rwloff_pre, wake_tail;
   logic awake, asleep, wake_busy, wake_done, wake_set, wake_run;
-  logic sleep_late, sleep_go, wake_start, wake_seen, wake_go;
+  logic sleep_late, sleep_go, wake_start, wake_seen, wake_end, wake_go, idle, sleep_n;
   logic awake_rst_n, wake_busy_rst_n, wake_done_rst_n;
   logic [5:0] sleep_tap;
 
@@ -48,8 +48,17 @@ module sequencer (
   // Accept an access
   // READY rises without a clock, so EN must stay low after SLEEP rises or while RST_N is low
   // until READY has been high for a setup time before CLK.
-  assign READY  = ~SLEEP & (awake | wake_go) & RST_N;
-  assign accept = EN & READY;
+  // READY also stays low while an access is in flight, from BUSY rising until DONE falls, so an
+  // early edge captures nothing and the user sees that it was refused.
+  assign idle    = (awake | wake_end) & RST_N & ~busy & ~done_i;
+  assign sleep_n = ~SLEEP;
+  assign READY   = sleep_n & idle;
+
+  // Gate EN and SLEEP last
+  // EN and SLEEP have the least setup of the inputs, so both meet the other READY terms in one
+  // kept gate ahead of the buffer. Left to synthesis, those terms were folded into deeper gates
+  // on the EN and SLEEP paths, which missed setup at the slow corner.
+  (* keep *) sg13g2_and3_1 u_accept_en (.X(accept), .A(EN), .B(sleep_n), .C(idle));
 
   // Drive the capture enables
   // Sixteen capture muxes load one gate too heavily at ss, where EN rising 1 ns before CLK
@@ -114,7 +123,8 @@ module sequencer (
   assign sleep_go   = SLEEP & sleep_late & ~busy & rwloff_i & ~PRE_N & ~done_i;
   assign wake_start = asleep & ~SLEEP & PWR_OK & RST_N & ~wake_done & ~done_i;
   assign wake_seen  = wake_busy & done_i;
-  assign wake_go    = ~SLEEP & wake_done & rwloff_i & ~PRE_N & ~done_i;
+  assign wake_end   = wake_done & rwloff_i & ~PRE_N & ~done_i;
+  assign wake_go    = ~SLEEP & wake_end;
 
   // Hold the sleep state
   // Each latch has D tied high and its set term on GATE, and the kit latch lets RESET_B win,

@@ -98,6 +98,9 @@ module sequencer_smoke_tb;
   endtask
 
   // Wait for READY without a clock
+  // READY rises straight from the wake cycle's end term, ahead of the latch that lowers CLAMP, so
+  // at zero delay the two can change in either order within one time step. The checks that follow
+  // wait 0.01 ns.
   task automatic wait_ready(input string when);
     fork
       wait (READY === 1'b1);
@@ -105,6 +108,7 @@ module sequencer_smoke_tb;
     join_any
     disable fork;
     check(READY === 1'b1, $sformatf("READY rises %s without a clock", when));
+    #0.01;
   endtask
 
   // Run one access with a 1 ns setup before CLK

@@ -127,6 +127,8 @@ def test_model_speeds_and_wake_from_a_known_parameter_set(tmp_path):
     assert found["access_slow_model_ns"] == pytest.approx(3.7)
     assert found["access_fast_equation_ns"] == pytest.approx(3.0)
     assert found["ready_model_ns"] == pytest.approx(5.1)
+    # READY returns when DONE clears, 0.6 + 0.3 ns after the fast read's DONE, with no handshake
+    assert found["ready_after_read_ns"] == pytest.approx(0.5 + 0.4 + 0.6 + 0.7 + 0.6 + 0.3)
     assert found["ready_model_ns_85"] == pytest.approx(0.25 + 2.0 + 1.1 + 0.6)
     rows = (tmp_path / "sleep_current.csv").read_text().splitlines()
     assert rows[0] == "temp_c,i_sleep_ua" and rows[1].startswith("-40,") and rows[-1].startswith("85,")

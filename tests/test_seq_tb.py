@@ -5,6 +5,8 @@ import re
 import shutil
 import subprocess
 
+import pytest
+
 ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
 FILES = [
     "benches/seq_tb.sv",
@@ -93,3 +95,18 @@ def test_garbled_parameters_fail(tmp_path):
     assert result.returncode != 0
     assert "did not finish" in result.stderr
     assert "failures =" not in result.stdout
+
+
+@pytest.mark.parametrize("old, new, message", [
+    ("RST_N & ~busy & ~done_i;", "RST_N;", "READY low from the edge until DONE fell"),
+    (".C(idle));", ".C((awake | wake_end) & RST_N));",
+     "refused with READY low, nothing captured"),
+])
+def test_early_edges_are_judged(tmp_path, old, new, message):
+    # READY held high through the access, or captures that ignore a low READY, must fail the
+    # burst of short CLK periods on both views.
+    result = run_bench(make_copy(tmp_path, old, new))
+    assert result.returncode == 0, result.stderr
+    found = figures(result.stdout)
+    assert found["failures_rtl"] > 0 and found["failures_netlist"] > 0
+    assert any("FAIL" in line and message in line for line in result.stdout.splitlines())
