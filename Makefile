@@ -22,6 +22,9 @@ $(BUILD)/layout/array.gds: layout/array.py
 doc/array_layout.png: layout/array.py
 	$(KLAYOUT_RUN) -rd output=$(BUILD)/layout/array.gds -rd plot=$@ -r layout/array.py
 
+doc/bitcell_tile.png: layout/array.py
+	$(KLAYOUT_RUN) -rd output=$(BUILD)/layout/array.gds -rd tile=$@ -r layout/array.py
+
 # typed-out array, its contents at the start of the macro and array benches, and the model's decks
 ip/array.sp benches/array_contents.inc benches/array_rw_contents.inc &: scripts/gen_array.py
 	python3 scripts/gen_array.py ip/array.sp benches/array_contents.inc benches/array_rw_contents.inc

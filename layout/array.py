@@ -8,6 +8,8 @@ COLUMNS = int(globals().get("columns", "16"))
 OUTPUT = globals().get("output", "build/layout/array.gds")
 PLOT = globals().get("plot", "")
 PLOT_HEIGHT = 640
+TILE = globals().get("tile", "")
+TILE_WIDTH = 800
 
 # cell and tie column, in um
 CELL_WIDTH = 1.85
@@ -195,16 +197,68 @@ for row in range(ROWS):
 array.shapes(layer["metal1_pin"]).insert(pya.DText("VDDA", 0.2, H / 2))
 array.shapes(layer["metal1_pin"]).insert(pya.DText("VSS", 0.2, 0))
 
-# write the GDS and the plot
+# write the GDS and the plots
 os.makedirs(os.path.dirname(OUTPUT) or ".", exist_ok=True)
 layout.write(OUTPUT)
 print(f"array.py: {ROWS} x {COLUMNS} cells, {array.dbbox().width():.2f} x {array.dbbox().height():.2f} um, wrote {OUTPUT}")
-if PLOT:
+
+
+def open_view():
     view = pya.LayoutView()
     view.load_layout(OUTPUT)
     view.load_layer_props(os.path.join(os.environ["KLAYOUT_PATH"], "tech", "sg13g2.lyp"))
     view.max_hier()
+    return view
+
+
+if PLOT:
+    view = open_view()
     view.zoom_fit()
     bounds = array.dbbox()
     view.save_image(PLOT, round(PLOT_HEIGHT * bounds.width() / bounds.height()), PLOT_HEIGHT)
     print(f"array.py: wrote {PLOT}")
+
+# plot the bottom left 2 x 2 cells and their tie column, with a legend left of the array
+# The legend and scale bar are drawn into the view's own copy of the layout, never into the GDS.
+if TILE:
+    view = open_view()
+    shown = view.cellview(0).layout()
+    top = view.cellview(0).cell
+    tile = box(0, 0, column_x(2), 2 * H).enlarged(pya.DVector(0.15, 0.15))
+
+    # add a solid white layer for the labels, in a font that scales with the zoom
+    label_layer = shown.layer(255, 0)
+    label_style = pya.LayerPropertiesNode()
+    label_style.source = "255/0"
+    label_style.fill_color = label_style.frame_color = 0xffffff
+    label_style.dither_pattern = 0
+    view.insert_layer(view.end_layers(), label_style)
+    view.set_config("text-font", "2")
+    view.set_config("grid-visible", "false")
+
+    def label(text, x, y, height=0.3):
+        top.shapes(label_layer).insert(pya.DText(text, pya.DTrans(x, y), height, -1))
+
+    def has_drawing(node):
+        return node.visible and node.layer_index() >= 0 and any(
+            not item.shape().is_text() for item in top.begin_shapes_rec_touching(node.layer_index(), tile))
+
+    # key every layer drawn in the tile
+    drawn = [node for node in view.each_layer() if has_drawing(node)]
+    pitch = tile.height() / (len(drawn) + 2)
+    left = tile.left - 3.6
+    for row, node in enumerate(drawn):
+        y = tile.top - (row + 1) * pitch
+        top.shapes(node.layer_index()).insert(box(left, y, left + 0.6, y + 0.34))
+        label(node.name.replace(".drawing", ""), left + 0.85, y + 0.04)
+
+    # draw a 1 um scale bar below the legend
+    y = tile.top - (len(drawn) + 1.5) * pitch
+    top.shapes(label_layer).insert(box(left, y, left + 1, y + 0.08))
+    label("1 um", left + 1.25, y - 0.08)
+
+    # zoom to the legend and the tile
+    bounds = box(left - 0.3, tile.bottom, tile.right, tile.top)
+    view.zoom_box(bounds)
+    view.save_image(TILE, TILE_WIDTH, round(TILE_WIDTH * bounds.height() / bounds.width()))
+    print(f"array.py: {len(drawn)} layers in the legend, wrote {TILE}")
