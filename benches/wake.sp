@@ -34,8 +34,16 @@ VINd7 d7_src 0 0
 * READY copies delayed in XSPICE buffers, as 0 to 1 V levels with 50 ps edges
 * The bridge senses READY with 1 ps of delay in place of its default 1 ns, which would push
 * every edge 1 ns later than named.
-AREADY [ready] [ready_digital] ready_sense
+AREADY [ready sleep] [ready_pin_digital sleep_digital] ready_sense
 .model ready_sense adc_bridge(in_low={0.4*vdd} in_high={0.6*vdd} rise_delay=1p fall_delay=1p)
+
+* hold READY's first rise until SLEEP rises
+* READY also falls while each access is in flight, so the copies follow a flop that READY's
+* first rise sets and SLEEP clears, not READY itself.
+AREADYHIGH ready_high pullup
+.model pullup d_pullup(load=0)
+AREADYSEEN ready_high ready_pin_digital null sleep_digital ready_digital null ready_seen
+.model ready_seen d_dff(clk_delay=1p reset_delay=1p rise_delay=1p fall_delay=1p ic=0)
 AREADY1 ready_digital ready1_digital delay1
 .model delay1 d_buffer(rise_delay=1n fall_delay=1n)
 AREADY6 ready_digital ready6_digital delay6
