@@ -14,6 +14,20 @@ XMNA Y A mid VSS sg13_lv_nmos w=0.6u l=0.13u ng=1
 XMNB mid B VSS VSS sg13_lv_nmos w=0.6u l=0.13u ng=1
 .ends replica_nand2
 
+* eight dummy pass gates, source and drain on VSS
+* Their gate charge follows the word line's own load over process and temperature, where a
+* plain capacitor did not.
+.subckt replica_load G VSS
+XM0 VSS G VSS VSS sg13_lv_nmos w=0.15u l=0.18u ng=1
+XM1 VSS G VSS VSS sg13_lv_nmos w=0.15u l=0.18u ng=1
+XM2 VSS G VSS VSS sg13_lv_nmos w=0.15u l=0.18u ng=1
+XM3 VSS G VSS VSS sg13_lv_nmos w=0.15u l=0.18u ng=1
+XM4 VSS G VSS VSS sg13_lv_nmos w=0.15u l=0.18u ng=1
+XM5 VSS G VSS VSS sg13_lv_nmos w=0.15u l=0.18u ng=1
+XM6 VSS G VSS VSS sg13_lv_nmos w=0.15u l=0.18u ng=1
+XM7 VSS G VSS VSS sg13_lv_nmos w=0.15u l=0.18u ng=1
+.ends replica_load
+
 * replica column: a bitline with an array column's load, discharged by six cells
 * sense enable gate: SAEN = not(RWL and (D1 and A1 or D2 and A2)), detectors nearest the output
 .subckt replica_saen D1 A1 D2 A2 RWL SAEN VDDP VDD VSS
@@ -73,8 +87,23 @@ XSB SPD SPDB VDDP VDD VSS replica_inv
 * start section two through two stages, as the SAE path has two
 XN2 DET1 SPD RWL2N VDDP VDD VSS replica_nand2
 XI2 RWL2N RWL2 VDDP VDD VSS replica_inv wn=1.0u wp=2.4u
-* load trimmed so that the slow WL-to-SAE delay is about twice the fast one on the extracted array
-CW2 RWL2 VSS 32f
+* 128 dummy pass-gate gates set the slow WL-to-SAE delay to twice the fast one on the extracted array
+XL0 RWL2 VSS replica_load
+XL1 RWL2 VSS replica_load
+XL2 RWL2 VSS replica_load
+XL3 RWL2 VSS replica_load
+XL4 RWL2 VSS replica_load
+XL5 RWL2 VSS replica_load
+XL6 RWL2 VSS replica_load
+XL7 RWL2 VSS replica_load
+XL8 RWL2 VSS replica_load
+XL9 RWL2 VSS replica_load
+XL10 RWL2 VSS replica_load
+XL11 RWL2 VSS replica_load
+XL12 RWL2 VSS replica_load
+XL13 RWL2 VSS replica_load
+XL14 RWL2 VSS replica_load
+XL15 RWL2 VSS replica_load
 XS2 RWL2 PRE_N RBL2 DET2 VDDP VDDA VDD VSS replica_section
 
 * arm the detector of the selected speed on reads only; static during an access
