@@ -5,7 +5,7 @@ BUILD := build
 GENERATED := ip/array.sp benches/array_contents.inc benches/array_rw_contents.inc benches/snm.sp benches/snm_cells.inc benches/wm.sp benches/wm_cells.inc $(MODEL_INCLUDES)
 MODEL_INCLUDES := benches/model_top.inc benches/model_top_path.inc benches/model_array_path.inc benches/model_drivers.inc
 
-.PHONY: all sim march records plots wake-waveform flow test unit logic signoff clean
+.PHONY: all sim march period records plots wake-waveform flow test unit logic signoff clean
 
 all: $(BUILD)/rtl/sequencer.sp $(GENERATED) $(BUILD)/layout/array.gds
 
@@ -42,6 +42,10 @@ sim: all
 # march at typical, both speeds
 march: all
 	signoff sim $(CONFIG) march --corner tt --at speed=0,1 --out $(BUILD)/sim/march
+
+# least CLK period at each corner, walked in 0.5 ns steps of the access bench
+period: all
+	python3 scripts/period_sweep.py --out $(BUILD)/period
 
 # model records: sleep current against temperature at ff, wake-up against the VDDP left at ss,
 # and access time against supply at tt

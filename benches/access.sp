@@ -8,6 +8,13 @@ Fusarow read access at the farthest cell
 .param checker=0
 .include array_contents.inc
 
+* CLK period of the pin rules, and the first EN edge at 9 ns, 1.6 ns after READY at ss
+* The period is the datasheet's least, so every corner proves it. make period walks it down.
+.param clk_period=10n
+.param first_edge={9n + clk_period / 2}
+.csparam clk_period={clk_period}
+.csparam first_edge={first_edge}
+
 * Tighten reltol in this deck alone. At the configuration's 5e-4 three of nine runs stopped with
 * 'timestep too small' at node vdd as DONE entered the sequencer in a read, and under 1e-4 every
 * run went through. Trapezoidal integration gives the figures of Gear within 1.2 % at this
@@ -15,17 +22,15 @@ Fusarow read access at the farthest cell
 .option reltol=1e-4 method=trap
 
 .save v(clk) v(vbench) v(q0) v(q1) v(q2) v(q3) v(q4) v(q5) v(q6) v(q7) v(ready)
-.save v(xdut.wl15) v(xdut.sae) v(xdut.pre_n)
+.save v(xdut.wl15) v(xdut.sae) v(xdut.pre_n) v(xdut.done)
 .save v(xdut.sat0) v(xdut.sat1) v(xdut.sat2) v(xdut.sat3) v(xdut.sat4) v(xdut.sat5) v(xdut.sat6) v(xdut.sat7)
 .save v(xdut.sab0) v(xdut.sab1) v(xdut.sab2) v(xdut.sab3) v(xdut.sab4) v(xdut.sab5) v(xdut.sab6) v(xdut.sab7)
-.tran 50p 96n 0 1n
+.tran 50p {first_edge + 8 * clk_period} 0 1n
 
 .control
 * Far word 31 and its neighbour 30 are written, read fast, Q is held through a write of word 1,
-* then both are read slow. Reads in slots 3 and 7 are the timed ones. READY rises 5.4 ns after
-* reset at ss, so the first EN edge, half a period before the first CLK edge, comes 3.6 ns later.
-let first_edge = 16n
-let period = 10n
+* then both are read slow. Reads in slots 3 and 7 are the timed ones.
+let period = clk_period
 compose cycle_slot    values 0   1   2   3   4   5   6   7
 compose cycle_we      values 1   1   0   0   1   0   0   0
 compose cycle_address values 31  30  30  31  1   1   30  31
@@ -35,6 +40,10 @@ compose cycle_speed   values 0   0   0   0   0   0   1   1
 run
 let start_checker = @vchecker[dc]
 .include reads.ctl
+
+* every access raises DONE once, and a refused edge none
+let runs_from = cycle_edge[0] - period / 2
+.include runs.ctl
 
 * reset release to READY, for the first edge's place
 meas tran ready_rise when v(ready)=half rise=1
@@ -71,7 +80,7 @@ end
 * speed ratio, and a slow split that is not clearly larger counts as an access error
 let wl_sae_ratio = slow_wl_sae_ns / fast_wl_sae_ns
 let split_gain = slow_split_mv / fast_split_mv
-let errors = errors + (split_gain lt 1.3)
+let errors = errors + (split_gain lt 1.3) + abs(accesses_run - cycles)
 
 echo "t_fast_ns = $&fast_ns"
 echo "t_slow_ns = $&slow_ns"
@@ -86,6 +95,7 @@ echo "pre_after_sae_ns = $&pre_after_sae_ns"
 echo "pre_before_wl_ns = $&pre_before_wl_ns"
 echo "t_reset_ready_ns = $&t_reset_ready_ns"
 echo "reads = $&reads"
+echo "accesses_run = $&accesses_run"
 echo "errors = $&errors"
 rusage time
 .endc

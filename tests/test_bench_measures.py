@@ -216,3 +216,33 @@ def test_a_missing_sae_node_fails(tmp_path):
     del sources["xdut.sae"]
     figures, log = run_deck(tmp_path, sources, gap_control())
     assert re.search(r"(?i)error.*xdut\.sae|sae.*not available", log), log
+
+
+# accesses run
+def runs_control():
+    return settle(["let runs_from = 5n", ".include runs.ctl", 'echo "accesses_run = $&accesses_run"'])
+
+
+def test_every_done_pulse_after_the_start_counts(tmp_path):
+    # one pulse before the start, three after it
+    sources = {"xdut.done": pulses((2, 3), (8, 9), (15, 16.5), (30, 31))}
+    figures, log = run_deck(tmp_path, sources, runs_control())
+    assert figures["accesses_run"] == 3, log
+
+
+def test_a_done_that_stays_high_counts_once(tmp_path):
+    sources = {"xdut.done": pulses((8, 35))}
+    figures, log = run_deck(tmp_path, sources, runs_control())
+    assert figures["accesses_run"] == 1, log
+
+
+def test_no_done_pulse_counts_none(tmp_path):
+    sources = {"xdut.done": pwl([(0, 0)])}
+    figures, log = run_deck(tmp_path, sources, runs_control())
+    assert figures["accesses_run"] == 0, log
+
+
+def test_a_missing_done_node_fails(tmp_path):
+    figures, log = run_deck(tmp_path, {"other": pwl([(0, 0)])}, runs_control())
+    assert "accesses_run" not in figures, log
+    assert re.search(r"(?i)error.*xdut\.done|done.*not available|no such vector", log), log
