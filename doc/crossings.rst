@@ -232,6 +232,42 @@ and ``precharge_after_sae`` (both at least 0 ns).
 Every block works at every crossing, and every figure meets its row. The closest are
 ``wl_sae_ratio`` at ff_wcs (1.812 against 1.8) and ``split_gain`` at ss_bcs (1.453 against 1.3).
 
+Power gate
+~~~~~~~~~~
+
+The ``powergate`` bench (folder ``pg_cross``) charges VDDP from 0 V through the header into the
+macro's VDDP side. Its rows are the project's own: ``inrush`` (at most 10 mA) and ``vddp_ramp``
+(at most 2.5 ns). It ran with the configuration's solver options and the final circuits.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 25 25 25 25
+
+   * - Crossing
+     - inrush_ma
+     - vddp_ramp_ns
+     - vddp_load_pf
+   * - ss_hot
+     - 2.160
+     - 1.471
+     - 2.249
+   * - ff_lowv_hot
+     - 3.540
+     - 0.834
+     - 2.079
+   * - ss_bcs
+     - 2.254
+     - 1.292
+     - 2.058
+   * - ff_wcs
+     - 5.954
+     - 0.679
+     - 2.271
+
+The slowest ramp is at ss_hot (1.471 ns, against 1.392 ns at ss in a ``signoff sim`` of the same
+circuits), because the header's pmos is weakest there, and the largest inrush at ff_wcs (5.954 mA,
+against 5.84 mA at ff). Both stay well inside their rows.
+
 What was not run
 ----------------
 

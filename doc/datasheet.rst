@@ -85,7 +85,8 @@ READY VDD VDDA VSS`` in ``ip/fusarow.sp``.
      - Read data, held until the next read, through writes and through sleep.
    * - READY
      - output
-     - 1 while the macro accepts an access.
+     - 1 while the macro accepts an access. It falls when an access is accepted and rises when
+       that access's self-timed cycle ends, and it is low in sleep, during wake-up and in reset.
    * - VDD
      - supply
      - Sequencer, header, isolation gates, output latches and the VDDP detector.
@@ -110,6 +111,8 @@ Timing rules
      - Value
    * - CLK period
      - at least 10 ns (100 MHz)
+   * - A CLK rising edge while READY is low
+     - ignored, captures nothing
    * - EN, WE, A, D and SPEED setup to CLK rising
      - at least 0.8 ns
    * - EN, WE, A, D and SPEED hold after CLK rising
@@ -120,6 +123,47 @@ Timing rules
      - at least 1 ns
    * - EN after SLEEP rises, and while RST_N is low
      - low until READY is high
+
+The CLK period of 10 ns is the least period that ``make period`` found at the slowest corner,
+8.5 ns at ss, with 1.5 ns of margin for mismatch and the crossings. The sweep runs the ``access``
+bench (writes, fast and slow reads, Q held through a write) and walks its period down in 0.5 ns
+steps from a period that passes until a figure is missed or an access does not run. The slow read
+sets the least period, because its cycle ends only after both replica sections have been
+precharged again (at ss, 8.1 ns from CLK rising to READY rising, against 6.8 ns for a fast read).
+The ``access`` bench runs at 10 ns at every corner in CI, so CI proves the rule.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 20 25 25 30
+
+   * - Corner
+     - Least period
+     - Next step down
+     - Why the next step fails
+   * - tt
+     - 5.5 ns
+     - 5.0 ns
+     - the second slow read is refused
+   * - ss
+     - 8.5 ns
+     - 8.0 ns
+     - the second slow read is refused
+   * - ff
+     - 4.0 ns
+     - 3.5 ns
+     - the second slow read is refused
+   * - sf
+     - 7.0 ns
+     - 6.5 ns
+     - the second slow read is refused
+   * - fs
+     - 7.0 ns
+     - 6.5 ns
+     - the second slow read is refused
+
+Source: ``make period`` on the working tree before commit 661853a, with the second replica word
+line at 136 dummy gates in place of the final 128 (about 10 ps of the slow read's cycle),
+extracted array, no mismatch.
 
 The setup time of 0.8 ns is the least that a testbench has applied (the wake bench, at every
 corner). No setup sweep has been run, so treat it as a tested value and not as a characterised
@@ -151,6 +195,16 @@ Write
 Raise EN and WE with the address on A and the data on D, then clock. The write drivers pull the
 bitline of each selected column low for the length of the replica-timed word-line pulse. The sense
 amplifiers do not fire, so Q is unchanged.
+
+Back-to-back accesses
+~~~~~~~~~~~~~~~~~~~~~
+
+READY falls soon after an accepted edge (0.96 ns at ss in a scratch run of the ``access`` bench)
+and rises again once the replica
+bitlines are precharged and DONE has fallen. A CLK edge while READY is low is refused. It captures
+no address, data or access type and starts nothing, and READY stays low, so you can see that the
+access did not run. A period of at least 10 ns keeps every edge inside READY's high time at every
+corner.
 
 Sleep
 ~~~~~
@@ -498,12 +552,51 @@ Source: ``sleep`` and ``power`` benches, ``.ci/run`` of commit b8ec0ad, extracte
      - tt
      - 236 µA
 
+Wake-up inrush
+~~~~~~~~~~~~~~
+
+Each wake-up charges VDDP and everything on it from VDD through the header, so your VDD supply
+sees a current peak when SLEEP falls. The power gate bench charges VDDP from 0 V, as after a long
+sleep, with the header driven by the sequencer's gate and its buf_4. The load is the macro's own
+VDDP side (row decoder, column blocks, sense amplifiers, replica, the extracted array's precharged
+bitlines and the estimated wire loads), about 2.2 pF with the two decoupling plates. Design your
+VDD supply for the peak below. The ramp runs from HDR falling to VDDP at 90 % of VDD.
+
+Source: ``powergate`` bench, ``signoff sim`` at each corner before commit 152eb67, extracted array, schematic periphery.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Peak current from VDD (at most 10 mA)
+     - VDDP ramp (at most 2.5 ns)
+     - Charge drawn into VDDP over VDDP
+   * - tt
+     - 3.78 mA
+     - 0.921 ns
+     - 2.163 pF
+   * - ss
+     - 2.30 mA
+     - 1.392 ns
+     - 2.252 pF
+   * - ff
+     - 5.84 mA
+     - 0.630 ns
+     - 2.077 pF
+   * - sf
+     - 3.27 mA
+     - 0.939 ns
+     - 2.156 pF
+   * - fs
+     - 2.43 mA
+     - 1.265 ns
+     - 2.170 pF
+
 Rows not met or not built
 -------------------------
 
-Every row of the specification is built and printed with a figure. The rows and the check below
-are not met. The fault is listed in ``signoff/pending`` with the same reason, and the stretch row
-gates nothing.
+Every row of the specification is built and printed with a figure. The row below is not met. It
+is a stretch row, so it gates nothing, and ``signoff/pending`` is empty.
 
 .. list-table::
    :header-rows: 1
@@ -514,10 +607,6 @@ gates nothing.
    * - wake_stretch (stretch)
      - Missed at ss, 10.66 ns against 10 ns, after three recorded attempts. It is met at tt, ff, sf
        and fs.
-   * - fault powergate_header_width_slip
-     - A header drawn 200 µm wide in place of 20 µm raises the model's sleep current at ff only
-       from 1.73 to 1.86 µA (``signoff sim`` of ``model_sleep`` on a patched copy), under the
-       2 µA limit, so the row it aims at does not fail. It stays as a listed miss.
 
 Checks that do not apply
 ------------------------
@@ -669,7 +758,7 @@ wake-up waveform run. The plots here were drawn from the ``.ci/run`` of commit 1
 ``make records`` run of commit f14cabd and a ``make wake-waveform`` run of commit 16f7cf5, so
 the access and wake-up plots differ from the tables above, which come from commit b8ec0ad, by the
 solver settings changed since: by about 1 % in access and 0.8 % in wake-up time.
-``make doc/array_layout.png`` draws the last one.
+``make doc/array_layout.png`` and ``make doc/bitcell_tile.png`` draw the last two.
 
 .. figure:: access_time.png
 
@@ -698,3 +787,9 @@ solver settings changed since: by about 1 % in access and 0.8 % in wake-up time.
 .. figure:: array_layout.png
 
    The drawn 16 x 16 array with its three tie columns, from ``layout/array.py``.
+
+.. figure:: bitcell_tile.png
+
+   A 2 x 2 tile of the drawn array (rows 0 and 1, columns 0 and 1) with the tie column at its
+   left, every drawn layer named and a 1 µm scale bar. Each cell holds its six PCell transistors
+   and is symmetric under a 180° turn about its centre.

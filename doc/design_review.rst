@@ -306,8 +306,8 @@ Second and third landings
 The macro as landed at 052ff4d was read as netlists, configurations, documents and plots, with
 the ``access`` bench run again on the extracted array and random read and write sequences at
 three crossings kept apart from the project. The findings below are the ones repaired with the CI
-budget. G2, G3, G5 to G7, G9, G10 and Q1 to Q4 come with the power gate's bench, the replica's
-load and the drawn periphery, and are not yet repaired.
+budget. G2, G3, G5 to G7, G10, Q1, Q2 and Q4 follow in the next table. G9 and Q3 come with the
+drawn row decoder and are not yet repaired.
 
 .. list-table::
    :header-rows: 1
@@ -357,3 +357,92 @@ load and the drawn periphery, and are not yet repaired.
        and reads t_fast_ns 4.8 % long with trapezoidal integration.
      - ``make sim`` timed in the README: 564 CPU seconds at 0683e93 with Gear and 479 s at
        b8ec0ad with trapezoidal integration, each alone on the machine.
+
+Power gate, replica load and clock
+----------------------------------
+
+The findings below were repaired together: the power gate got its own bench, the second replica
+word line its load of kit devices, and READY its refusal of early edges. Q1 to Q4 come from a
+second reading of G2, G3 and G9, in which the power gate was run alone at the five corners.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 8 30 27
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run
+   * - G2
+     - Section two of the replica took its extra delay from an ideal 32 fF capacitor on RWL2,
+       which tracks neither the word line's gate load nor any device of the kit.
+     - medium
+     - RWL2 carries 128 dummy pass-gate gates (16 groups of eight nmos of 0.15/0.18 µm with
+       source and drain on VSS). Their gate charge moves with process and temperature as the word
+       line's own load does (0.30 fF a gate at ss and 0.37 fF at ff, against 0.34 fF at tt).
+     - Rows ``wl_sae_ratio`` and ``split_gain`` from the ``access`` bench at every corner, and the
+       ``access`` bench at the four crossings (``doc/crossings.rst``).
+   * - G3
+     - The header's inrush was seen only inside the wake bench, no row bounded it, and a header
+       drawn ten times too wide passed every row.
+     - medium
+     - The ``powergate`` bench charges VDDP from 0 V through the header, driven by the
+       sequencer's gate and the macro's buf_4, into the macro's own VDDP blocks, the extracted
+       array and the top level's wire loads (about 2.2 pF with the two plates).
+     - Rows ``inrush`` (at most 10 mA) and ``vddp_ramp`` (at most 2.5 ns) at every corner. The
+       fault ``powergate_header_width_slip`` now aims at ``inrush`` and is caught at ff.
+   * - G5
+     - The always-on sequencer draws 1.07 of the 1.73 µA of sleep current at ff in the model's
+       breakdown.
+     - medium
+     - None yet. The capture flops and the access state move behind the header when the sequencer
+       is split into an always-on and a gated block. The sleep row keeps 22 % margin meanwhile.
+     - Rows ``sleep_current`` and ``model_sleep_current`` at ff.
+   * - G6
+     - The CLK period of the pin rules (10 ns) came from no sweep.
+     - low
+     - ``make period`` walks the ``access`` bench's period down in 0.5 ns steps at each corner until
+       a figure is missed or an access is not run. The least period is 8.5 ns at ss, set by the
+       slow read's self-timed cycle, and the pin rules keep 10 ns with 1.5 ns of margin. Setup and
+       hold sweeps come with the macro's timing views.
+     - The ``access`` bench runs at the rule's 10 ns at every corner and counts every access that
+       runs (``accesses_run``). The sweep's record is in the datasheet.
+   * - G7
+     - ``doc/array_layout.png`` shows the whole array, where no cell can be read.
+     - low
+     - ``doc/bitcell_tile.png`` shows a 2 x 2 tile with the tie column beside it and every drawn
+       layer named.
+     - The README's and the datasheet's figures.
+   * - G10
+     - An edge in an access's tail, from DONE rising to DONE falling, was accepted, captured a new
+       address and data, and never ran.
+     - medium
+     - READY also stays low from BUSY rising until DONE falls, and the capture enable is EN AND
+       READY in one kept gate, so an early edge is refused, captures nothing and the user sees it.
+     - Logic bench ``seq_tb`` (row ``logic_bench``) clocks bursts of reads and writes at both speeds
+       from 10 ns down to 1 ns in 0.5 ns steps on the RTL and the netlist, and checks that every
+       edge taken with READY high runs and every other is refused. The ``access`` bench's
+       ``accesses_run`` at every corner.
+   * - Q1
+     - With 100 fF on VDDP the wide header passed the inrush row everywhere but ff, by 8 %.
+     - medium
+     - The bench loads VDDP with the periphery itself, so the load is the macro's.
+     - Row ``inrush`` and the header-width fault's catch. The wide header raises the peak about
+       2.2 to 2.4 times, so the fault is caught at ff alone.
+   * - Q2
+     - Ending the word line early does not shorten the cycle, and an early edge is lost.
+     - medium
+     - G10 refuses the early edge visibly. The cycle's tail is measured by ``make period``.
+     - As for G10 and G6.
+   * - Q4
+     - ``wl_sae_ratio`` was 1.812 at the ff_wcs crossing against 1.870 at ff, though the two differ
+       only in the MIM decoupling's corner.
+     - low
+     - Not reproduced. With the ideal capacitor, ff gave 1.8717 and ff with the capacitors alone
+       at wcs 1.8731, and ff_wcs gave 1.8723 at commit a80b494, so no passive path moves the ratio
+       today. The 1.812 was printed by the ``access`` deck under Gear at ``reltol=5e-4``, before the
+       deck moved to trapezoidal integration at ``1e-4``.
+     - ``signoff sim`` of ``access`` in a scratch configuration with the extra corners, with the
+       ideal capacitor still in place: ff and ff with wcs capacitors on the working tree before
+       commit ebe4715, ff_wcs on commit a80b494. The crossings ran again with the dummy gates.

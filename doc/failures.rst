@@ -191,6 +191,14 @@ SPEED ratio below 1.8 on the extracted array
    from 20 to 32 fF. ``signoff sim`` of ``access`` at fs then gave 1.87, and at sf 2.05, with every access row met at both corners.
    The ``.ci/run`` of commit e26a42f gave 1.87 to 2.05 over the five corners.
 
+Replica load did not follow the word line (G2)
+   The second replica word line took its extra delay from an ideal 32 fF capacitor. Its charge
+   stays the same at every corner, while a word line's gate charge does not. Fix: dummy pass-gate
+   gates. A scratch deck of the gates alone gave 0.335 fF a gate at tt (0.303 at ss, 0.366 at
+   ff), so 96 gates match the capacitor at tt. The ``access`` bench runs of ``make period`` with
+   136 gates gave a ratio of 2.011 at tt and 1.937 to 2.112 over the corners, so the count was
+   lowered to 128, about 0.012 less in the ratio, to centre it on 2.0.
+
 Simulation
 ----------
 
@@ -397,6 +405,21 @@ Capture enable too slow at ss after a collapsed wake
    AND gate that drove all sixteen capture muxes was too slow for them, so the address and data
    flops kept their old values while BUSY was set. Fix: a kit buf_4 drives the capture enable, and
    BUSY takes the same buffered enable. The same run then gave 12.77 ns and retained 1.
+
+READY's new terms missed setup at the slow corner
+   ``seq_flow`` with READY extended by NOT BUSY AND NOT DONE: synthesis folded READY's terms into
+   a four-input gate on EN's path to the capture enable, and setup failed by 0.135 ns at the slow
+   Liberty corner. A kept two-input AND of EN and READY moved the miss to SLEEP's path (0.088 ns).
+   Fix: the terms other than SLEEP form ``idle``, and one kept and3 of EN, NOT SLEEP and ``idle``
+   drives the capture buffer, so EN and SLEEP each pass one gate. The flow then gave setup slack
+   0.071 ns and hold slack 0.082 ns, with no violation.
+
+Logic bench timed the first access from the wrong READY rise
+   ``seq_tb`` after READY began to fall in each access: 206 failures on each view, each a first
+   access after wake 'clocked -3.4 ns after READY'. The bench took the latest READY rise, which is
+   now the one at the end of that same access. Fix: the bench keeps the READY rise from before the
+   edge. The smoke bench's check of CLAMP, ISO and RCLAMP at the instant READY rose raced with
+   READY in zero-delay simulation, and now waits 0.01 ns.
 
 Wake-up stretch at ss (F5)
    The wake-up from a collapsed VDDP missed the 10 ns stretch at ss, 11.77 ns on the schematic.

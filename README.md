@@ -221,6 +221,11 @@ labelled on metal in the top cell.
 
 ![Drawn array](doc/array_layout.png)
 
+The tile below shows the cells of rows 0 and 1 in columns 0 and 1 with the tie column at their
+left, as the array steps them, with every drawn layer named.
+
+![Two by two tile of bitcells](doc/bitcell_tile.png)
+
 The figures below come from `signoff extract signoff/array.toml array` (Magic, capacitance
 only), summed over the capacitors of each net, with coupling counted in full.
 
@@ -276,17 +281,22 @@ READY VDD VDDA VSS` in `ip/fusarow.sp`. Tie VDDA to VDD.
 | SLEEP | input | 1 requests sleep. It is asynchronous, with a 1 ns setup time to CLK when it rises |
 | RST_N | input | Asynchronous sequencer reset, active low. Power-up ends in READY without a clock |
 | Q[7:0] | output | Read data, held until the next read, through writes and through sleep |
-| READY | output | 1 while the macro accepts an access |
+| READY | output | 1 while the macro accepts an access. It falls when an access is accepted and rises when its self-timed cycle ends, and it is low in sleep, during wake-up and in reset |
 | VDD, VDDA, VSS | supply | VDD feeds the sequencer, the header and the output latches. VDDA feeds the array |
 
 | Timing rule | Value |
 |---|---|
-| CLK period | at least 10 ns (100 MHz) |
+| CLK period | at least 10 ns (100 MHz), the least period of 8.5 ns at ss from `make period` with 1.5 ns of margin |
+| A CLK edge while READY is low | ignored, captures nothing |
 | SLEEP rising to the next CLK edge that it must block | at least 1 ns |
 | READY rising to the first CLK edge | at least 1 ns |
 | EN after SLEEP rises, and while RST_N is low | low until READY is high |
 | EN, WE, A, D and SPEED to CLK rising (setup) | at least 0.8 ns, the least that a bench has used (wake, every corner); no setup sweep has been run |
 | EN, WE, A, D and SPEED after CLK rising (hold) | at least 0.3 ns, the sequencer's flow constraint; every bench holds them for 5 ns |
+
+READY falls after every accepted edge and rises again when the access's self-timed cycle ends. A
+CLK edge while READY is low is refused. It captures nothing and starts nothing, so an edge that
+comes too early is seen, not lost.
 
 An access that was accepted before SLEEP rose completes, and Q takes its data, before the clamps,
 isolation and header act. While you hold SLEEP high the periphery supply VDDP decays and the
@@ -307,10 +317,12 @@ its Python module, Magic and Netgen, GNU make, Python 3 with pytest, the IHP SG1
 | `make sim` | Runs the access bench at typical through `signoff sim` (writes and reads at both speeds on the extracted array) and prints its figures. It took 479 CPU seconds (8.0 minutes) alone on the machine at commit b8ec0ad, over the 5 minutes that the design review asks (G8 in `doc/design_review.rst`) |
 | `make test` | The unit tests, the sequencer's Icarus smoke bench on the RTL and on the netlist, then `signoff run` on `signoff/fusarow.toml` on all cores but one and, at the same time on two cores, on `signoff/array.toml`, whose log follows |
 | `make march` | Runs the march at typical, once per speed |
+| `make period` | Walks the `access` bench's CLK period down in 0.5 ns steps at each corner and writes the least period that passes into `build/period/least_period.md` |
 | `make records` | Runs the model bench at ff, at ss and at tt for 1.08, 1.2 and 1.32 V, and writes the model's long records into `build/model/records` |
 | `make plots` | Runs a short wake-up from a collapsed VDDP at tt and draws the datasheet's plots into `doc/` from the last `signoff run` and the model's records (needs matplotlib) |
 | `make flow` | Takes the sequencer through the kit's stock OpenROAD flow into `build/flow` |
 | `make doc/array_layout.png` | Redraws the array and its plot |
+| `make doc/bitcell_tile.png` | Redraws the array and the plot of a 2 x 2 tile of its cells |
 
 `.ci/run` installs the Debian and Python packages that the checks use when they are missing,
 checks the tools of the image, calls `make all` and `make test`, and prints its wall and CPU time.
@@ -405,6 +417,7 @@ Each fault is a patch under `tests/faults/` that `signoff run` applies to a copy
 | `model/fusarow.sv` | The real-number model of the macro: its equations and a behavioural macro around the sequencer |
 | `flow/` | The sequencer's run through the kit's stock OpenROAD flow: script, configuration, SDC and post-CTS step |
 | `scripts/` | Sequencer build and SPICE view writer, the array writer (schematic and contents), the margin bench writer, the model bench with its include writer and records, the datasheet plots |
+| `scripts/period_sweep.py` | The least CLK period sweep of `make period` |
 | `benches/` | ngspice decks, written by hand, and the includes that they share (`*.inc`, and `*.ctl` for control lines). Typed out by scripts: `array_contents.inc` and `array_rw_contents.inc` by `scripts/gen_array.py`, `snm.sp`, `snm_cells.inc`, `wm.sp` and `wm_cells.inc` by `scripts/gen_margin_decks.py`, and `model_top.inc`, `model_top_path.inc`, `model_array_path.inc` and `model_drivers.inc` by `scripts/gen_model_decks.py`. The model's Icarus benches and the logic bench `seq_tb` with its script |
 | `tools/margins.py` | SNM and write-margin extraction and statistics |
 | `tools/rules.py` | The project's own measurement of LU.b and the wide-metal spacing rules on a GDS |
