@@ -50,10 +50,14 @@ one ngspice thread a run and at most three runs at a time. You can repeat a run 
 
    signoff sim build/crossings/crossings.toml column --corner ss_hot,ff_lowv_hot,ss_bcs,ff_wcs -j 1 --out build/crossings/column
 
-The access bench ran with ``--samples 0``, one run per crossing. The snm and wm benches ran
-their two mismatch samples at 1.08 V, as their rows ask. The column, detector and snm runs used
-the solver options ``method=gear klu``, and the access and wm runs the later
-``method=gear klu reltol=5e-4`` of ``signoff/fusarow.toml``.
+The access bench ran with ``--samples 0``, one run per crossing. The snm and wm benches ran their
+two mismatch samples at 1.08 V, as their rows ask. The column, detector and snm runs used the solver
+options ``method=gear klu``, and the wm runs the later ``method=gear klu reltol=5e-4`` of
+``signoff/fusarow.toml``. The access, wake and powergate runs are later still: they ran on the
+circuits of commit 661853a (READY's refusal of early edges, the replica's dummy gates, of which the
+wake runs had 136 in place of 128) with the configuration's options and each deck's own (trapezoidal
+integration at ``reltol=1e-4`` in the access deck, ``xtrtol=3`` in the wake deck), in a scratch
+configuration ``build/xc/xc.toml`` with the same crossing corners.
 
 Results
 -------
@@ -174,10 +178,11 @@ ss crossings), ``detector_rise_margin`` (at least 50 mV) and ``detector_hysteres
 Access path
 ~~~~~~~~~~~
 
-The ``access`` bench (folders ``access_<crossing>``) reads the farthest cell at both speeds,
-writes, and reads again, on the extracted array. The last four columns are the project's own
-rows: ``wl_sae_ratio`` (1.8 to 2.2), ``split_gain`` (at least 1.3), ``precharge_after_wl``
-and ``precharge_after_sae`` (both at least 0 ns).
+The ``access`` bench (folder ``access_cross``) reads the farthest cell at both speeds, writes,
+and reads again, on the extracted array, at the 10 ns period of the pin rules, with the second
+replica word line loaded by its 128 dummy gates. The last four columns are the project's own
+rows: ``wl_sae_ratio`` (1.8 to 2.2), ``split_gain`` (at least 1.3), ``precharge_after_wl`` and
+``precharge_after_sae`` (both at least 0 ns). Every run ran all eight accesses.
 
 .. list-table::
    :header-rows: 1
@@ -193,44 +198,95 @@ and ``precharge_after_sae`` (both at least 0 ns).
      - pre_after_wl_ns
      - pre_after_sae_ns
    * - ss_hot
-     - 2.877
-     - 3.359
-     - 380.8
+     - 2.938
+     - 3.505
+     - 420.3
      - 0
-     - 1.891
-     - 1.680
-     - 1.073
-     - 0.235
+     - 2.020
+     - 1.873
+     - 1.230
+     - 0.341
    * - ff_lowv_hot
-     - 1.753
-     - 2.053
-     - 494.3
+     - 1.792
+     - 2.124
+     - 537.9
      - 0
-     - 1.855
-     - 2.029
-     - 0.702
-     - 0.162
+     - 1.995
+     - 2.232
+     - 0.800
+     - 0.238
    * - ss_bcs
-     - 2.922
-     - 3.431
-     - 319.8
+     - 2.956
+     - 3.526
+     - 377.8
      - 0
-     - 1.923
-     - 1.453
-     - 1.037
-     - 0.217
+     - 2.042
+     - 1.714
+     - 1.180
+     - 0.310
    * - ff_wcs
-     - 1.223
-     - 1.442
-     - 586.7
+     - 1.245
+     - 1.496
+     - 632.1
      - 0
-     - 1.812
-     - 2.067
-     - 0.498
-     - 0.108
+     - 1.943
+     - 2.255
+     - 0.568
+     - 0.162
 
-Every block works at every crossing, and every figure meets its row. The closest are
-``wl_sae_ratio`` at ff_wcs (1.812 against 1.8) and ``split_gain`` at ss_bcs (1.453 against 1.3).
+Every figure meets its row. An earlier run of these crossings, with an ideal 32 fF capacitor on
+the second replica word line and the deck under Gear at ``reltol=5e-4``, gave ``wl_sae_ratio``
+1.812 at ff_wcs, 1.855 at ff_lowv_hot, 1.891 at ss_hot and 1.923 at ss_bcs. With the dummy gates
+the ratio lies between 1.943 and 2.042 at the crossings.
+
+Wake-up
+~~~~~~~
+
+The ``wake`` bench (folder ``wake_cross``) wakes the macro after 1 µs of sleep and from a
+collapsed VDDP, and judges retention on every cell and the first reads. The header's ramp and the
+sequencer's handshake move in opposite ways with temperature and supply, so its worst case need
+not lie at a corner of the specification. It ran with the final sequencer and the 136 dummy gates
+that the replica had then, which no fast read drives (the wake bench reads at fast speed only).
+
+.. list-table::
+   :header-rows: 1
+   :widths: 20 16 16 16 16 16
+
+   * - Crossing
+     - t_wake_ns (at most 20)
+     - after 1 µs of sleep
+     - from a collapsed VDDP
+     - retained
+     - first_read_errors
+   * - ss_hot
+     - 10.812
+     - 9.843
+     - 10.812
+     - 1
+     - 0
+   * - ff_lowv_hot
+     - 7.142
+     - 6.566
+     - 7.142
+     - 1
+     - 0
+   * - ss_bcs
+     - 10.674
+     - 9.861
+     - 10.674
+     - 1
+     - 0
+   * - ff_wcs
+     - 5.435
+     - 4.940
+     - 5.435
+     - 1
+     - 0
+
+Every wake row is met at every crossing. The worst wake-up moves off the corners of the
+specification to ss_hot (10.812 ns), where the header's pmos is weakest and the slow transistors
+still run the handshake, against 10.66 ns at ss in the CI of commit b8ec0ad. The stretch row
+(at most 10 ns) is missed at ss_hot and ss_bcs as at ss.
 
 Power gate
 ~~~~~~~~~~
@@ -276,9 +332,9 @@ it, so those runs would repeat the wm runs at ff and ss. The table gives the fig
 (``signoff sim signoff/fusarow.toml wm --corner ss`` and ``--corner ff``, schematic, two
 samples each).
 
-The wake, sleep, power and march benches were not run at the crossings, because none of them is
-the shortest bench of a block. The header's VDDP ramp, the sleep entry and the wake-up
-handshake were therefore not run at any crossing. The access bench ran without mismatch, so the project's
+The sleep, power and march benches were not run at the crossings, because none of them is the
+shortest bench of a block. The sleep entry was therefore run at no crossing, and the wake-up only
+through the ``wake`` bench above. The access bench ran without mismatch, so the project's
 row ``function_mismatch`` is not judged at any crossing.
 
 The cell margins were not run at 1.32 V at ff_wcs, since their rows hold them at 1.08 V.
