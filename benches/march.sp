@@ -12,9 +12,8 @@ Fusarow march: checkerboard and inverse rows
 VSPEEDLEVEL speed_level 0 {speed}
 RSPEEDLEVEL speed_level 0 1meg
 
-* The march judges wrong bits only, and trapezoidal integration ran both speeds through with
-* none in two thirds of Gear's CPU time.
-.option method=trap
+* Integrate with the configuration's Gear method. Trapezoidal integration stopped the fast-speed
+* march with 'timestep too small' at node vdd in a read, at reltol 5e-4 and 2e-4 and with rshunt.
 
 .save v(clk) v(vbench) v(q0) v(q1) v(q2) v(q3) v(q4) v(q5) v(q6) v(q7) v(ready)
 .tran 50p 734n 0 1n
