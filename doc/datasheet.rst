@@ -215,7 +215,7 @@ line clamps and the isolation gates and switches the header off. VDDP decays whi
 its data on VDDA. You must hold EN low from SLEEP rising until READY is high again.
 
 A CLK edge less than 1 ns after SLEEP rises may or may not start an access, and either way no word
-is damaged. In the ``sleep_write`` bench at ss (``.ci/run`` of commit b8ec0ad, extracted array)
+is damaged. In the ``sleep_write`` bench at ss (``.ci/run`` of commit 48ea757, extracted array)
 SLEEP rose 0.15 ns before a write's edge. The write was accepted and completed whole, the macro
 went to sleep, and no other word changed.
 
@@ -277,7 +277,7 @@ The figures are checked at five corners. Passives are the kit's typical values u
      - typical
 
 The table below gives the limits of the specification and the worst figure over the corners. The
-figures come from one ``.ci/run`` of commit b8ec0ad. In that run every macro bench simulates the
+figures come from one ``.ci/run`` of commit 48ea757, except function_typical (see its row). In that run every macro bench simulates the
 drawn array as its extracted layout (capacitance only) and the periphery as its schematic with
 estimated wire loads. The cell margins come from the bitcell schematic with the kit's mismatch on
 every transistor.
@@ -293,17 +293,17 @@ every transistor.
      - Source
    * - access_fast
      - at most 5 ns
-     - 2.91 ns
+     - 2.96 ns
      - ss
      - extracted array
    * - access_slow
      - at most 10 ns
-     - 3.43 ns
+     - 3.52 ns
      - ss
      - extracted array
    * - split_slow
      - at least 120 mV
-     - 319 mV
+     - 329 mV
      - sf
      - extracted array
    * - function_corners
@@ -315,7 +315,7 @@ every transistor.
      - 0 errors
      - 0
      - tt, both speeds
-     - extracted array
+     - extracted array, ``signoff sim`` of the Gear march deck after that run, whose march stopped
    * - rsnm_4sigma
      - at least 40 mV
      - 57.9 mV
@@ -328,8 +328,8 @@ every transistor.
      - schematic with mismatch
    * - wake
      - at most 20 ns
-     - 10.66 ns
-     - ss
+     - 10.71 ns
+     - ss (10.81 ns at the crossing ss_hot)
      - extracted array
    * - retention
      - 1
@@ -338,18 +338,18 @@ every transistor.
      - extracted array
    * - sleep_current
      - at most 2 µA
-     - 1.569 µA
+     - 1.580 µA
      - ff
      - extracted array
    * - supply_current
      - at most 400 µA
-     - 236 µA
+     - 267 µA
      - tt
      - extracted array
    * - model_agreement
      - at most 15 %
-     - 1.74 %
-     - ss
+     - 1.60 %
+     - tt
      - model against one read on the extracted array
    * - logic_bench
      - 0 failures
@@ -368,17 +368,17 @@ every transistor.
      - kit's OpenROAD flow
    * - flow_setup
      - at least 0 ns
-     - 0.023 ns
+     - 0.071 ns
      - slow Liberty corner
      - kit's OpenROAD flow, 5 % derate
    * - flow_hold
      - at least 0 ns
-     - 0.093 ns
+     - 0.082 ns
      - fast Liberty corner
      - kit's OpenROAD flow, 5 % derate
    * - wake_stretch (stretch)
      - at most 10 ns
-     - 10.66 ns
+     - 10.71 ns
      - ss
      - extracted array, missed
    * - rsnm_6sigma (stretch)
@@ -395,7 +395,7 @@ with every Q bit toggling, writes, checks that Q holds through the write, and re
 access time runs from CLK rising at the pin to the last Q bit valid. The split is the bitline
 difference at sense enable.
 
-Source: ``access`` bench, ``.ci/run`` of commit b8ec0ad, extracted array.
+Source: ``access`` bench, ``.ci/run`` of commit 48ea757, extracted array, at a 10 ns CLK period.
 
 .. list-table::
    :header-rows: 1
@@ -407,39 +407,39 @@ Source: ``access`` bench, ``.ci/run`` of commit b8ec0ad, extracted array.
      - Slow split (mV)
      - Errors
    * - tt
-     - 1.77
-     - 2.09
+     - 1.80
+     - 2.15
      - 268
-     - 555
+     - 589
      - 0
    * - ss
-     - 2.91
-     - 3.43
+     - 2.96
+     - 3.52
      - 220
-     - 352
+     - 379
      - 0
    * - ff
-     - 1.23
-     - 1.46
+     - 1.24
+     - 1.50
      - 281
-     - 605
+     - 632
      - 0
    * - sf
-     - 2.24
-     - 2.64
+     - 2.27
+     - 2.72
      - 204
-     - 319
+     - 329
      - 0
    * - fs
-     - 2.30
-     - 2.70
-     - 276
-     - 634
+     - 2.35
+     - 2.79
+     - 275
+     - 652
      - 0
 
 With the kit's mismatch on every transistor, the same bench read every bit correctly at ss and sf,
-two samples each. The fast access time was 2.90 to 2.94 ns at ss and 2.24 to 2.28 ns at sf, and
-the smallest slow split was 305 mV (ss, sample 1).
+two samples each. The fast access time was 2.90 to 3.01 ns at ss and 2.25 to 2.29 ns at sf, and
+the smallest slow split was 324 mV (sf, sample 2).
 
 Cell margins
 ~~~~~~~~~~~~
@@ -449,7 +449,8 @@ shift on the devices that the stored data holds on. Read SNM comes from butterfl
 write margin from bitline write-trip sweeps. Each figure is the sample mean minus 4 or 6 standard
 deviations in the worse storage state.
 
-Source: ``snm`` and ``wm`` benches, ``.ci/run`` of commit b8ec0ad, bitcell schematic with mismatch.
+Source: ``snm`` and ``wm`` benches, ``.ci/run`` of commit 48ea757, bitcell schematic with mismatch.
+The cell and the seeds are those of the CI of commit b8ec0ad, and every figure is unchanged.
 
 .. list-table::
    :header-rows: 1
@@ -488,7 +489,7 @@ The wake bench wakes the macro twice, once after 1 µs of sleep and once from a 
 switch discharged during the second sleep. It reports the worse of the two. Retention is judged on
 all 256 storage nodes and on the first reads after each wake.
 
-Source: ``wake`` bench, ``.ci/run`` of commit b8ec0ad, extracted array.
+Source: ``wake`` bench, ``.ci/run`` of commit 48ea757, extracted array.
 
 .. list-table::
    :header-rows: 1
@@ -499,30 +500,34 @@ Source: ``wake`` bench, ``.ci/run`` of commit b8ec0ad, extracted array.
      - From a collapsed VDDP (ns)
      - Data retained
    * - tt
-     - 7.09
-     - 6.45
-     - 7.09
+     - 7.15
+     - 6.53
+     - 7.15
      - yes
    * - ss
-     - 10.66
-     - 9.79
-     - 10.66
+     - 10.71
+     - 9.85
+     - 10.71
      - yes
    * - ff
-     - 5.36
-     - 4.91
-     - 5.36
+     - 5.41
+     - 4.94
+     - 5.41
      - yes
    * - sf
-     - 8.46
-     - 7.81
-     - 8.46
+     - 8.53
+     - 7.90
+     - 8.53
      - yes
    * - fs
-     - 8.87
-     - 8.03
-     - 8.87
+     - 8.93
+     - 8.12
+     - 8.93
      - yes
+
+The wake bench also ran once at the four crossings of ``doc/crossings.rst``, outside CI. Its worst
+wake-up there is 10.81 ns at ss_hot (slow transistors, 1.08 V, 85 °C), where the header is weakest,
+above the 10.71 ns of ss, with every cell retained.
 
 Supply currents
 ~~~~~~~~~~~~~~~
@@ -531,7 +536,7 @@ The sleep bench runs at ff, where leakage is highest. It sleeps twice for 20 µs
 larger settled current. The power bench runs at tt with alternating fast reads and writes at
 100 MHz.
 
-Source: ``sleep`` and ``power`` benches, ``.ci/run`` of commit b8ec0ad, extracted array.
+Source: ``sleep`` and ``power`` benches, ``.ci/run`` of commit 48ea757, extracted array.
 
 .. list-table::
    :header-rows: 1
@@ -541,16 +546,16 @@ Source: ``sleep`` and ``power`` benches, ``.ci/run`` of commit b8ec0ad, extracte
      - Value
    * - Sleep current, Q all ones after a read
      - ff
-     - 1.503 µA
+     - 1.514 µA
    * - Sleep current, Q all zeros after a write of ones
      - ff
-     - 1.569 µA
+     - 1.580 µA
    * - Settled VDDP in sleep
      - ff
      - 0.178 V
    * - Supply current, 100 MHz, alternating reads and writes
      - tt
-     - 236 µA
+     - 267 µA
 
 Wake-up inrush
 ~~~~~~~~~~~~~~
@@ -562,7 +567,7 @@ VDDP side (row decoder, column blocks, sense amplifiers, replica, the extracted 
 bitlines and the estimated wire loads), about 2.2 pF with the two decoupling plates. Design your
 VDD supply for the peak below. The ramp runs from HDR falling to VDDP at 90 % of VDD.
 
-Source: ``powergate`` bench, ``signoff sim`` at each corner before commit 152eb67, extracted array, schematic periphery.
+Source: ``powergate`` bench, ``.ci/run`` of commit 48ea757, extracted array, schematic periphery.
 
 .. list-table::
    :header-rows: 1
@@ -622,7 +627,7 @@ The real-number model gives access time per speed, wake-up time and sleep curren
 that block simulations make at each corner. Its fast access time is compared with the transistors
 at each corner, and the specification allows at most 15 % between them.
 
-Source: ``model`` bench, ``.ci/run`` of commit b8ec0ad. The model's parameters come from block
+Source: ``model`` bench, ``.ci/run`` of commit 48ea757. The model's parameters come from block
 simulations with the extracted array's wire loads, and the transistor access time from one fast
 read of the whole macro with the extracted array. The wake-up time is to the first read clocked
 1 ns after READY, from a collapsed VDDP, at the corner's temperature. The sleep current is at the
@@ -639,40 +644,40 @@ corner's process and supply and 85 °C, with VDDP collapsed.
      - Wake-up, model (ns)
      - Sleep current at 85 °C, model (µA)
    * - tt
-     - 1.711
-     - 1.741
-     - 1.74
-     - 2.061
-     - 6.79
-     - 0.244
+     - 1.748
+     - 1.776
+     - 1.60
+     - 2.119
+     - 6.82
+     - 0.247
    * - ss
-     - 2.809
-     - 2.859
-     - 1.74
-     - 3.359
-     - 10.30
-     - 0.028
+     - 2.887
+     - 2.897
+     - 0.36
+     - 3.462
+     - 10.36
+     - 0.029
    * - ff
-     - 1.197
-     - 1.189
-     - 0.67
-     - 1.446
-     - 5.12
-     - 1.729
+     - 1.208
+     - 1.213
+     - 0.44
+     - 1.477
+     - 5.14
+     - 1.741
    * - sf
-     - 2.188
-     - 2.195
-     - 0.34
-     - 2.623
-     - 8.17
-     - 0.351
-   * - fs
      - 2.216
-     - 2.208
-     - 0.37
-     - 2.660
-     - 8.47
-     - 0.289
+     - 2.243
+     - 1.19
+     - 2.671
+     - 8.24
+     - 0.355
+   * - fs
+     - 2.261
+     - 2.255
+     - 0.28
+     - 2.733
+     - 8.52
+     - 0.291
 
 Sequencer logic and flow
 ~~~~~~~~~~~~~~~~~~~~~~~~
@@ -681,11 +686,13 @@ The logic bench ``seq_tb`` runs the sequencer's RTL and its synthesised netlist 
 the model. It resets from unknown values, writes and reads every word at both speeds, checks the
 order of PRE_N, WLEN, the word line, SAE and RWLOFF on every access, checks that Q holds through
 writes and sleep, sleeps and wakes, and sweeps SLEEP over ±1 ns around a read's and a write's CLK
-edge in 20 ps steps. The flow check ``seq_flow`` takes the RTL through the kit's stock OpenROAD
+edge in 20 ps steps. It also clocks bursts of reads and writes at every period from 10 ns down to
+1 ns in 0.5 ns steps and checks that every edge taken with READY high runs and every other is
+refused. The flow check ``seq_flow`` takes the RTL through the kit's stock OpenROAD
 flow with a 10 ns clock, the pin rules as input delays and a 5 % derate, and times the routed
 block at the flow's slow (1.08 V, 125 °C) and fast (1.32 V, -40 °C) Liberty corners.
 
-Source: ``seq_tb`` and ``seq_flow`` benches, ``.ci/run`` of commit b8ec0ad.
+Source: ``seq_tb`` and ``seq_flow`` benches, ``.ci/run`` of commit 48ea757.
 
 .. list-table::
    :header-rows: 1
@@ -693,7 +700,7 @@ Source: ``seq_tb`` and ``seq_flow`` benches, ``.ci/run`` of commit b8ec0ad.
    * - Figure
      - Value
    * - Checks passed, RTL and netlist
-     - 4511 and 4511
+     - 8022 and 8022
    * - Failed checks (row logic_bench)
      - 0
    * - Unknown outputs after reset (row logic_reset)
@@ -701,9 +708,9 @@ Source: ``seq_tb`` and ``seq_flow`` benches, ``.ci/run`` of commit b8ec0ad.
    * - Routing violations (row flow_violations)
      - 0
    * - Worst setup slack, slow corner (row flow_setup)
-     - 0.023 ns
+     - 0.071 ns
    * - Worst hold slack, fast corner (row flow_hold)
-     - 0.093 ns
+     - 0.082 ns
 
 Model records
 ~~~~~~~~~~~~~
@@ -756,8 +763,8 @@ Plots
 signoff run in ``build/signoff/fusarow``, the model's records in ``build/model/records`` and the
 wake-up waveform run. The plots here were drawn from the ``.ci/run`` of commit 16f7cf5, the
 ``make records`` run of commit f14cabd and a ``make wake-waveform`` run of commit 16f7cf5, so
-the access and wake-up plots differ from the tables above, which come from commit b8ec0ad, by the
-solver settings changed since: by about 1 % in access and 0.8 % in wake-up time.
+the access and wake-up plots differ from the tables above, which come from commit 48ea757, by the
+solver settings and circuits changed since: by up to 4 % in access and 1.5 % in wake-up time.
 ``make doc/array_layout.png`` and ``make doc/bitcell_tile.png`` draw the last two.
 
 .. figure:: access_time.png

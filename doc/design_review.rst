@@ -328,7 +328,8 @@ drawn row decoder and are not yet repaired.
        after reset at ss). The write margin places each cell's trip with one coarse sweep and then
        sweeps a window around it. The model's and the detector's decks run at the configuration's
        tolerance, and the wake bench steps up to 10 ns while the clock is stopped. The ``access``
-       and ``march`` decks integrate trapezoidally, and the wake deck sets ``xtrtol=3`` in place
+       deck integrates trapezoidally (the ``march`` deck did too, until its fast run stopped
+       after the repair of G10), and the wake deck sets ``xtrtol=3`` in place
        of the ``trtol=1`` that its XSPICE buffers forced (``doc/failures.rst``, CI over its CPU
        budget).
      - Wall and CPU time of the whole ``.ci/run`` and of every bench, in the README: the

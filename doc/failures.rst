@@ -321,6 +321,21 @@ Stop at node vdd searched again (G4)
    fault in the ``access`` bench at these settings ran through and counted 16 wrong bits at tt
    and at ss (``signoff sim`` on a patched copy, 442 and 457 CPU seconds).
 
+Trapezoidal march stopped after READY began to refuse early edges
+   The ``.ci/run`` of commit 48ea757: both ``march`` runs stopped with 'timestep too small,
+   trouble with node "vdd"', the fast one at 515.7 ns (1.7 ns after the edge of a read, as DONE
+   rises) and the slow one at 318.6 ns (in a write, about when DONE falls and READY rises), so row
+   ``function_typical`` had no figure and the macro's sign-off failed. The deck had run through
+   with trapezoidal integration at ``reltol=5e-4`` in the CI of commit b8ec0ad. Since then DONE's
+   isolation gate also feeds READY's terms, and READY, the accept gate and the capture enable's
+   buf_4 switch in every access. Four copies of the deck were run at tt through ``signoff sim`` on
+   the same circuits: trapezoidal at 5e-4 with a 0.5 ns step limit stopped the fast march at
+   77.8 ns, trapezoidal with ``rshunt=1e12`` at 395.7 ns, and trapezoidal at ``reltol=2e-4`` at
+   525.6 ns, each in the fast march, while each slow march that finished did so with 0 errors.
+   With the configuration's Gear method at ``reltol=5e-4`` both runs ran through with 0 wrong
+   bits over 36 reads each, in 4107 and 4226 CPU seconds. Fix: the march deck drops its
+   trapezoidal option. The whole ``.ci/run`` was not repeated on that change.
+
 CI over its CPU budget (G1)
    The ``.ci/run`` of commit 0683e93, with every macro bench on the shared includes and the write
    margin from windows, took 3246 s of wall time and 385.8 CPU minutes on eight cores (user 384.4,

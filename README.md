@@ -42,10 +42,14 @@ sg13g2_stdcell at build time and simulated as transistors in every macro bench.
 
 ## Results
 
-The figures below come from one `.ci/run` on a clean clone of commit b8ec0ad, with `../shared`
-beside it and an empty HOME, on eight cores. It ended with exit 0: SIGNOFF OPEN for the macro,
-whose 33 specification items all passed and whose one failing item is the listed fault miss on
-`signoff/pending`, and SIGNOFF PASS for the array. Every macro bench in
+The figures below come from one `.ci/run` on a clean clone of commit 48ea757, with `../shared`
+beside it and an empty HOME, on eight cores, unless a row names another run. It ended with exit 2: SIGNOFF FAIL for the macro, whose 35
+specification items passed but for `function_typical`, because both of its `march` runs stopped
+with 'timestep too small' under trapezoidal integration, and SIGNOFF PASS for the array. The march
+deck was then moved to Gear integration, and its two runs at tt, made through `signoff sim` on the
+same circuits, give the `function_typical` figures below. The whole `.ci/run` was not repeated on
+that change (`doc/failures.rst`).
+Every macro bench in
 it simulates the array as its extracted layout (capacitance only) and every other block as its
 schematic, with the kit's devices and estimated wire loads outside the array. signoff's report
 labels these rows "on the schematic", because the periphery has no layout. The cell margin rows
@@ -55,24 +59,24 @@ run the halfcell schematic, as the specification asks.
 
 | Row | Limit | Figure | Where | Bench | Status |
 |---|---|---|---|---|---|
-| access_fast | at most 5 ns | 2.91 ns | ss | access | met, extracted array |
-| access_slow | at most 10 ns | 3.43 ns | ss | access | met, extracted array |
-| split_slow | at least 120 mV | 319 mV | sf | access | met, extracted array |
+| access_fast | at most 5 ns | 2.96 ns | ss | access | met, extracted array |
+| access_slow | at most 10 ns | 3.52 ns | ss | access | met, extracted array |
+| split_slow | at least 120 mV | 329 mV | sf | access | met, extracted array |
 | function_corners | 0 errors | 0 | every corner | access | met, extracted array |
-| function_typical | 0 errors | 0 | tt, both speeds (36 reads each) | march | met, extracted array |
+| function_typical | 0 errors | 0 | tt, both speeds (36 reads each) | march | met, extracted array, `signoff sim` of the Gear march deck after the CI run (the CI run's march stopped) |
 | rsnm_4sigma | at least 40 mV | 57.9 mV | ff, sample 2 | snm | met, schematic with mismatch |
 | wm_4sigma | at least 100 mV | 309.4 mV | ss, sample 1 | wm | met, schematic with mismatch |
-| wake | at most 20 ns | 10.66 ns | ss | wake | met, extracted array |
+| wake | at most 20 ns | 10.71 ns | ss | wake | met, extracted array; 10.81 ns at the crossing ss_hot (`doc/crossings.rst`), the worst case, off the corners |
 | retention | 1 | 1 | every corner | wake | met, extracted array |
-| sleep_current | at most 2 uA | 1.569 uA | ff | sleep | met, extracted array |
-| supply_current | at most 400 uA | 236 uA | tt | power | met, extracted array |
-| model_agreement | at most 15 % | 1.74 % | ss | model | met, model from block simulations against one read of the macro, extracted array |
+| sleep_current | at most 2 uA | 1.580 uA | ff | sleep | met, extracted array |
+| supply_current | at most 400 uA | 267 uA | tt | power | met, extracted array |
+| model_agreement | at most 15 % | 1.60 % | tt | model | met, model from block simulations against one read of the macro, extracted array |
 | logic_bench | 0 failures | 0 | RTL and netlist | seq_tb | met, Icarus around the model |
 | logic_reset | 0 unknown outputs | 0 | RTL and netlist | seq_tb | met, Icarus around the model |
 | flow_violations | 0 | 0 | | seq_flow | met, routed sequencer |
-| flow_setup | at least 0 ns | 0.023 ns | slow Liberty corner, 1.08 V, 125 °C | seq_flow | met, routed sequencer |
-| flow_hold | at least 0 ns | 0.093 ns | fast Liberty corner, 1.32 V, -40 °C | seq_flow | met, routed sequencer |
-| wake_stretch (stretch) | at most 10 ns | 10.66 ns | ss | wake | missed at ss after three recorded attempts, met at tt, ff, sf and fs |
+| flow_setup | at least 0 ns | 0.071 ns | slow Liberty corner, 1.08 V, 125 °C | seq_flow | met, routed sequencer |
+| flow_hold | at least 0 ns | 0.082 ns | fast Liberty corner, 1.32 V, -40 °C | seq_flow | met, routed sequencer |
+| wake_stretch (stretch) | at most 10 ns | 10.71 ns | ss | wake | missed at ss after three recorded attempts, met at tt, ff, sf and fs; also missed at the crossings ss_hot and ss_bcs |
 | rsnm_6sigma (stretch) | at least 0 mV | 28.9 mV | ff, sample 2 | snm | met, schematic with mismatch |
 | array_function (array) | 0 errors | 0 | every corner | array_rw | met, extracted array |
 
@@ -85,10 +89,10 @@ These rows are the project's own (`doc/design_review.rst`).
 
 | Row | Limit | Figure | Where | Bench | Status |
 |---|---|---|---|---|---|
-| wl_sae_ratio | 1.8 to 2.2 | 1.86 to 2.04 | fs, sf | access | met, extracted array |
+| wl_sae_ratio | 1.8 to 2.2 | 1.92 to 2.10 | fs, sf | access | met, extracted array |
 | precharge_after_wl | at least 0 ns | 0.57 ns | ff | access | met, extracted array |
 | precharge_after_sae | at least 0 ns | 0.16 ns | ff | access | met, extracted array |
-| split_gain | at least 1.3 | 1.56 | sf | access | met, extracted array |
+| split_gain | at least 1.3 | 1.61 | sf | access | met, extracted array |
 | sleep_during_read | 0 errors | 0 | every corner | wake | met, extracted array |
 | wake_cycle | 1 | 1 | every corner | wake | met, extracted array |
 | ready_order | 1 | 1 | every corner | wake | met, extracted array |
@@ -97,49 +101,68 @@ These rows are the project's own (`doc/design_review.rst`).
 | detector_rise_cold | at least 0.575 of VDD | 0.604 | ss | detector | met, schematic |
 | detector_rise_margin | at least 50 mV | 80.7 mV | sf | detector | met, schematic |
 | detector_hysteresis | at least 100 mV | 323 mV | fs | detector | met, schematic |
+| inrush | at most 10 mA | 5.84 mA | ff | powergate | met, extracted array, schematic periphery |
+| vddp_ramp | at most 2.5 ns | 1.39 ns | ss | powergate | met, extracted array, schematic periphery |
 | column_function | 0 errors | 0 | every corner | column | met, schematic |
 | function_mismatch | 0 errors | 0 | ss and sf, 2 samples each | access | met, extracted array with mismatch |
 | sleep_before_write | 0 wrong words | 0 (the word was written whole) | ss | sleep_write | met, extracted array |
-| model_sleep_current | at most 2 µA | 1.729 µA | ff, 85 °C | model_sleep | met, model from block simulations |
+| model_sleep_current | at most 2 µA | 1.741 µA | ff, 85 °C | model_sleep | met, model from block simulations |
 | lub_tie_distance (array) | at most 20 µm | 8.017 µm | | rules | met, drawn array |
 | wide_metal_spacing (array) | 0 | 0 | | rules | met, drawn array |
 
 ### Access at each corner
 
-The access bench reads the farthest cell at both speeds, writes, checks that Q holds, and reads
-again. It adds one error unless the slow split is at least 1.3 times the fast one.
+The access bench clocks at 10 ns, the least period of the pin rules. It reads the farthest cell at
+both speeds, writes, checks that Q holds, and reads again. It adds one error unless the slow split
+is at least 1.3 times the fast one, and one for every access that does not raise DONE. Every run
+ran all eight accesses.
 
 | Corner | t_fast_ns | t_slow_ns | split_fast_mv | split_slow_mv | wl_sae_ratio | split_gain | pre_after_wl_ns | pre_after_sae_ns | errors |
 |---|---|---|---|---|---|---|---|---|---|
-| tt | 1.77 | 2.09 | 268 | 555 | 1.94 | 2.07 | 0.78 | 0.22 | 0 |
-| ss | 2.91 | 3.43 | 220 | 352 | 2.00 | 1.60 | 1.19 | 0.31 | 0 |
-| ff | 1.23 | 1.46 | 281 | 605 | 1.87 | 2.15 | 0.57 | 0.16 | 0 |
-| sf | 2.24 | 2.64 | 204 | 319 | 2.04 | 1.56 | 0.95 | 0.26 | 0 |
-| fs | 2.30 | 2.70 | 276 | 634 | 1.86 | 2.30 | 1.02 | 0.29 | 0 |
+| tt | 1.80 | 2.15 | 268 | 589 | 2.00 | 2.20 | 0.78 | 0.21 | 0 |
+| ss | 2.96 | 3.52 | 220 | 379 | 2.04 | 1.73 | 1.18 | 0.31 | 0 |
+| ff | 1.24 | 1.50 | 281 | 632 | 1.94 | 2.25 | 0.57 | 0.16 | 0 |
+| sf | 2.27 | 2.72 | 204 | 329 | 2.10 | 1.61 | 0.94 | 0.26 | 0 |
+| fs | 2.35 | 2.79 | 275 | 652 | 1.92 | 2.37 | 1.02 | 0.29 | 0 |
 
-The extracted bitlines are about three times the schematic's estimate, so the splits are smaller
-than on the schematic (fast split at sf 328 mV there) and the fast access at ss grew from 2.79
-to 2.91 ns. The second replica word line carries 32 fF, so the slow read waits about twice as long
-as the fast one at every corner (wl_sae_ratio 1.86 to 2.04). The bench now integrates
-trapezoidally; against the Gear run of the CI of commit 0683e93 its figures moved by at most
-1.2 % (t_fast_ns at sf 2.218 to 2.241 ns, split_slow_mv of the second mismatch sample at ss 383.8
-to 379.1 mV).
+The second replica word line is loaded by 128 dummy pass-gate gates in place of the 32 fF
+capacitor of the CI of commit b8ec0ad. Their gate charge grows from ss to ff with the word line's,
+so the speed ratio is 2.00 at tt and 1.92 to 2.10 over the corners (1.86 to 2.04 with the
+capacitor), and the slow splits grew (329 mV against 319 mV at sf). The fast access at ss moved
+from 2.91 to 2.96 ns and the slow access from 3.43 to 3.52 ns. The sequencer's BUSY flop now also
+feeds READY, and the two causes of the move were not run apart.
 
 With the kit's mismatch on every transistor (row function_mismatch), the four runs read every bit
-correctly.
+correctly. The speed ratio of these runs is not judged by the row wl_sae_ratio, which has no
+samples, and reaches 2.17 at sf.
 
-| Run | t_fast_ns | split_fast_mv | split_slow_mv | errors |
-|---|---|---|---|---|
-| ss, sample 1 | 2.90 | 205 | 305 | 0 |
-| ss, sample 2 | 2.94 | 240 | 379 | 0 |
-| sf, sample 1 | 2.24 | 189 | 310 | 0 |
-| sf, sample 2 | 2.28 | 225 | 341 | 0 |
+| Run | t_fast_ns | split_fast_mv | split_slow_mv | wl_sae_ratio | errors |
+|---|---|---|---|---|---|
+| ss, sample 1 | 2.90 | 210 | 395 | 2.10 | 0 |
+| ss, sample 2 | 3.01 | 215 | 341 | 2.09 | 0 |
+| sf, sample 1 | 2.25 | 193 | 332 | 2.16 | 0 |
+| sf, sample 2 | 2.29 | 192 | 324 | 2.17 | 0 |
+
+### Least CLK period
+
+`make period` runs the access bench at each corner and walks its CLK period down in 0.5 ns steps
+from a period that passes until a figure is missed or an access is refused. It ran on the working
+tree before commit 661853a, with 136 dummy gates on the second replica word line in place of the
+final 128. In every failing run the second of the two slow reads found READY low and was refused,
+because the slow read's cycle ends only after both replica sections are precharged again. The pin
+rules keep 10 ns, 1.5 ns above the slowest corner.
+
+| Corner | tt | ss | ff | sf | fs |
+|---|---|---|---|---|---|
+| Least period that passed | 5.5 ns | 8.5 ns | 4.0 ns | 7.0 ns | 7.0 ns |
+| Next step down, refused | 5.0 ns | 8.0 ns | 3.5 ns | 6.5 ns | 6.5 ns |
 
 ### Cell margins
 
 The margin benches hold 500 cells for each storage state at 1.08 V, aged by 30 mV on the devices
 that the stored data holds on, with the kit's mismatch on every device. The bitcell uses a
-0.15/0.18 µm pass gate, a 0.30/0.13 µm pull-down and a 0.15/0.45 µm pull-up.
+0.15/0.18 µm pass gate, a 0.30/0.13 µm pull-down and a 0.15/0.45 µm pull-up. The figures equal
+those of the CI of commit b8ec0ad, since the cell and the seeds did not change.
 
 | Corner | rsnm_m4s_mv (samples 1, 2) | rsnm_m6s_mv | wm_m4s_mv |
 |---|---|---|---|
@@ -149,31 +172,48 @@ that the stored data holds on, with the kit's mismatch on every device. The bitc
 | sf | 161.4, 156.3 | 135.1, 127.6 | 320.3, 321.3 |
 | fs | 76.5, 70.0 | 51.1, 41.5 | 487.4, 488.3 |
 
-### Sleep and wake-up
+### Sleep, wake-up and inrush
 
 The wake bench reports the worse of a wake after 1 µs of sleep and a wake from a VDDP that a
 bench switch discharged during the second sleep. Retention is judged on all 256 storage nodes
-and on the first reads after each wake.
+and on the first reads after each wake. Its CLK edges follow a flop that READY's first rise sets
+and SLEEP clears, since READY now falls in every access.
 
 | Corner | t_wake_ns | after 1 µs of sleep | from a collapsed VDDP | retained |
 |---|---|---|---|---|
-| tt | 7.09 | 6.45 | 7.09 | 1 |
-| ss | 10.66 | 9.79 | 10.66 | 1 |
-| ff | 5.36 | 4.91 | 5.36 | 1 |
-| sf | 8.46 | 7.81 | 8.46 | 1 |
-| fs | 8.87 | 8.03 | 8.87 | 1 |
+| tt | 7.15 | 6.53 | 7.15 | 1 |
+| ss | 10.71 | 9.85 | 10.71 | 1 |
+| ff | 5.41 | 4.94 | 5.41 | 1 |
+| sf | 8.53 | 7.90 | 8.53 | 1 |
+| fs | 8.93 | 8.12 | 8.93 | 1 |
 
-The wake bench now sets `xtrtol=3` in place of the `trtol=1` that its XSPICE buffers forced, and
-every wake-up time grew by 0.4 to 0.8 % against the CI of commit 0683e93 (10.576 to 10.662 ns at
-ss), more than the other benches' figures moved. Which of the two is nearer the exact solution
-was not checked. The wake_stretch row is missed at ss after three recorded attempts
-(`doc/failures.rst`). The sleep bench at ff sleeps twice and reports the larger settled current: 1.503 µA with Q all ones
-after a read, 1.569 µA with Q all zeros after a write of ones. VDDP settles at 0.178 V and
-drifts by 0.047 mV/µs over the last 2 µs of each 20 µs sleep.
+The wake-up times are 0.5 to 0.9 % longer than in the CI of commit b8ec0ad (10.66 to 10.71 ns at
+ss). Run once at the four crossings outside CI (`doc/crossings.rst`), the wake bench gave its worst
+figure at ss_hot, 10.81 ns, off the corners that CI runs, and met every wake row there. The
+wake_stretch row is missed at ss after three recorded attempts (`doc/failures.rst`).
+
+The sleep bench at ff sleeps twice and reports the larger settled current: 1.514 µA with Q all
+ones after a read, 1.580 µA with Q all zeros after a write of ones. VDDP settles at 0.178 V and
+drifts by 0.047 mV/µs over the last 2 µs of each 20 µs sleep. The power bench gave 267 µA at tt,
+against 236 µA in the CI of commit b8ec0ad. READY, the accept gate and the capture enable's buf_4
+now switch in every access, and the share of each change in the rise was not run apart.
+
+The power gate bench charges VDDP from 0 V through the header, driven by the sequencer's gate and
+the macro's buf_4, into the macro's own VDDP side: the row decoder, the column blocks, the sense
+amplifiers, the replica, the extracted array's precharged bitlines and the estimated wire loads
+(about 2.2 pF with the two plates). Its peak supply current is what your VDD supply sees at each
+wake-up.
+
+| Corner | inrush_ma | vddp_ramp_ns | vddp_load_pf |
+|---|---|---|---|
+| tt | 3.78 | 0.921 | 2.16 |
+| ss | 2.30 | 1.392 | 2.25 |
+| ff | 5.84 | 0.630 | 2.08 |
+| sf | 3.27 | 0.939 | 2.16 |
+| fs | 2.43 | 1.265 | 2.17 |
 
 Every row of the specification is built and has a figure. `signoff/pending`, which `signoff run`
-prints, holds one item: the planted fault `powergate_header_width_slip`, which its row does not
-catch (see Planted faults).
+prints, is empty.
 
 ### Model
 
@@ -184,29 +224,29 @@ VDDP collapsed, to the first read clocked 1 ns after READY, and the sleep curren
 
 | Corner | Fast access, model | Fast access, transistors | access_fast_error_pct | Slow access, model | Wake-up, model | Sleep current, model, 85 °C |
 |---|---|---|---|---|---|---|
-| tt | 1.711 ns | 1.741 ns | 1.74 | 2.061 ns | 6.79 ns | 0.244 µA |
-| ss | 2.809 ns | 2.859 ns | 1.74 | 3.359 ns | 10.30 ns | 0.028 µA |
-| ff | 1.197 ns | 1.189 ns | 0.67 | 1.446 ns | 5.12 ns | 1.729 µA |
-| sf | 2.188 ns | 2.195 ns | 0.34 | 2.623 ns | 8.17 ns | 0.351 µA |
-| fs | 2.216 ns | 2.208 ns | 0.37 | 2.660 ns | 8.47 ns | 0.289 µA |
+| tt | 1.748 ns | 1.776 ns | 1.60 | 2.119 ns | 6.82 ns | 0.247 µA |
+| ss | 2.887 ns | 2.897 ns | 0.36 | 3.462 ns | 10.36 ns | 0.029 µA |
+| ff | 1.208 ns | 1.213 ns | 0.44 | 1.477 ns | 5.14 ns | 1.741 µA |
+| sf | 2.216 ns | 2.243 ns | 1.19 | 2.671 ns | 8.24 ns | 0.355 µA |
+| fs | 2.261 ns | 2.255 ns | 0.28 | 2.733 ns | 8.52 ns | 0.291 µA |
 
-The model's decks run at the configuration's `reltol=5e-4`, where they ran at `1e-4` in the CI of
-commit 16f7cf5. Since then the transistor read moved by up to 2.0 % (2.804 to 2.859 ns at ss) and
-the model by up to 1.7 %, so access_fast_error_pct grew from 0.05 to 0.94 % to 0.34 to 1.74 %. No
-circuit changed between the two runs; the decks were also rewritten by hand on the shared includes,
-and the two causes were not run apart. The single read of the model bench follows a read of the
-inverse word, where the access bench's timed read follows writes, so its transistor figure at ss is
-2.86 ns against the access bench's 2.91 ns. The model's sleep current holds VDDP at 0 V, where the
-header leaks most, so at ff it reads 1.729 µA against the sleep bench's 1.569 µA with VDDP settled.
-`doc/datasheet.rst` gives the model's records (sleep current against temperature, wake-up against
-the VDDP left, access time against supply).
+The model's READY now rises without the wake-up handshake after an access, as the sequencer's
+does, and keeps the handshake after sleep. The single read of the model bench follows a read of
+the inverse word, where the access bench's timed read follows writes, so its transistor figure at
+ss is 2.90 ns against the access bench's 2.96 ns. The model's sleep current holds VDDP at 0 V,
+where the header leaks most, so at ff it reads 1.741 µA against the sleep bench's 1.580 µA with
+VDDP settled. `doc/datasheet.rst` gives the model's records (sleep current against temperature,
+wake-up against the VDDP left, access time against supply), which were not run again.
 
 ### Sequencer logic and flow
 
-`seq_tb` passed 4511 checks on the RTL and 4511 on the netlist, with no failure and no unknown
-output after reset. `seq_flow` routed the sequencer (144 kit cells) with no violation, with a
-worst setup slack of 0.023 ns at the slow Liberty corner (1.08 V, 125 °C) and a worst hold slack
-of 0.093 ns at the fast one (1.32 V, -40 °C), both with the 5 % derate.
+`seq_tb` passed 8022 checks on the RTL and 8022 on the netlist, with no failure and no unknown
+output after reset. Among them, CLK runs bursts of 24 reads and writes at both speeds at each
+period from 10 ns down to 1 ns in 0.5 ns steps, and every edge taken with READY high ran while
+every edge with READY low was refused (379 taken and 77 refused on each view in a run outside CI).
+`seq_flow` routed the sequencer with no violation, with a worst setup slack of 0.071 ns at the
+slow Liberty corner (1.08 V, 125 °C) and a worst hold slack of 0.082 ns at the fast one (1.32 V,
+-40 °C), both with the 5 % derate.
 
 
 ## The drawn array
@@ -343,56 +383,60 @@ control language over bits, reads or cells, and each has its tests in `tests/tes
 or `tests/test_wake_measures.py`. The macro benches start from the array contents of
 `benches/array_contents.inc`, which `scripts/gen_array.py` types out with the array's schematic.
 
-The wake bench delays copies of READY in XSPICE buffers, so that its first CLK edge comes 1 ns
-after READY at its source (about 1.37 ns at the pins at ss), and its collapsed case uses a bench
+The wake bench delays copies of READY in XSPICE buffers, through a flop that READY's first rise
+sets and SLEEP clears, so that its first CLK edge comes 1 ns after READY at its source (about 1.37 ns at the pins at ss), and its collapsed case uses a bench
 switch of 100 ohm on VDDP during the second sleep. The wake and sleep benches take steps of up to
 10 ns while the clock is stopped and VDDP decays, and of at most 1 ns around every access, wake-up
-and sleep entry. Every bench runs with Gear integration, KLU and `reltol=5e-4`, with three
+and sleep entry. Every bench runs with Gear integration, KLU and `reltol=5e-4`, with two
 exceptions (`doc/failures.rst`). The access bench runs at `reltol=1e-4`, because at 5e-4 six of its
 twenty runs stopped with 'timestep too small', and with trapezoidal integration, which gave every
-figure of Gear's within 1.2 % there in three quarters of the CPU time. The march runs with
-trapezoidal integration at `reltol=5e-4`, since it judges wrong bits only. The wake bench sets
+figure of Gear's within 1.2 % there in three quarters of the CPU time. The march runs with Gear
+at `reltol=5e-4`, because under trapezoidal integration its fast-speed run stopped with 'timestep
+too small' (`doc/failures.rst`). The wake bench sets
 `xtrtol=3`, because its XSPICE buffers would otherwise make ngspice take `trtol=1` for the whole
 deck, where every other bench runs at the default of 7.
 
 | Bench | Figures | Corners | CPU time of one run |
 |---|---|---|---|
-| access | t_fast_ns, t_slow_ns, split_slow_mv, errors, split_gain, wl_sae_ratio and the precharge gaps | all five, and ss and sf with two mismatch samples | 451 to 496 s, mismatch samples 447 to 482 s |
-| march | errors, over 32 writes, 32 reads and 4 writes and reads of the inverse | tt, once per speed | 2000 and 2141 s |
-| snm | rsnm_m4s_mv, rsnm_m6s_mv, distributions | all five, two samples | 42 to 52 s of wall time |
-| wm | wm_m4s_mv, distributions | all five, two samples | 63 to 72 s of wall time |
-| wake | t_wake_ns, retained, sleep_read_errors, first_read_errors, ready_order, wake_cycle | all five | 594 to 669 s |
-| sleep | i_sleep_ua in two held states, settled VDDP and its drift | ff | 588 s |
-| power | i_supply_ua | tt | 441 s |
-| column | errors, split, SAE to Q, Q held through writes | all five | 28 to 33 s of wall time |
-| detector | rising and falling trip of PWR_OK, hysteresis, margin over the isolation gates | all five | 3 to 6 s of wall time |
-| array_rw | errors, reads, smallest split at SAE | all five (array configuration) | 841 to 1065 s of wall time, two at a time beside the macro's runs |
+| access | t_fast_ns, t_slow_ns, split_slow_mv, errors, split_gain, wl_sae_ratio, the precharge gaps and accesses_run | all five, and ss and sf with two mismatch samples | 816 to 1000 s, mismatch samples 848 to 1051 s |
+| march | errors, over 32 writes, 32 reads and 4 writes and reads of the inverse | tt, once per speed | 4107 and 4226 s with Gear, in `signoff sim` with seven runs at a time; the trapezoidal runs of the CI run stopped after 2658 and 1814 s |
+| snm | rsnm_m4s_mv, rsnm_m6s_mv, distributions | all five, two samples | 54 to 66 s of wall time |
+| wm | wm_m4s_mv, distributions | all five, two samples | 83 to 125 s of wall time |
+| wake | t_wake_ns, retained, sleep_read_errors, first_read_errors, ready_order, wake_cycle | all five | 1081 to 1313 s |
+| sleep | i_sleep_ua in two held states, settled VDDP and its drift | ff | 1139 s |
+| power | i_supply_ua | tt | 823 s |
+| powergate | inrush_ma, vddp_ramp_ns, vddp_load_pf | all five | 76 to 86 s |
+| column | errors, split, SAE to Q, Q held through writes | all five | 53 to 65 s of wall time |
+| detector | rising and falling trip of PWR_OK, hysteresis, margin over the isolation gates | all five | 6 to 9 s of wall time |
+| array_rw | errors, reads, smallest split at SAE | all five (array configuration) | 1348 to 1745 s of wall time, two at a time beside the macro's runs |
 | rules | largest LU.b tie distance, wide-metal spacing violations | one, repeated at each corner by signoff | 3 s of wall time |
-| model | the model's access time per speed, wake-up time and sleep current at -40, 27 and 85 °C, the transistor access time and access_fast_error_pct, and every parameter | all five | 376 to 434 s over its eight decks |
-| model_sleep | block leakage at -40, 27 and 85 °C and the model's sleep current | ff | 32 s |
-| sleep_write | wrong words after SLEEP rises 0.15 ns before a write's edge | ss | 166 s |
-| seq_tb | failures and unknown_outputs of the sequencer's logic bench, RTL and netlist | one | 2 s of wall time |
-| seq_flow | route_violations, setup_slack_ns, hold_slack_ns | one | 106 s of wall time on two threads |
+| model | the model's access time per speed, wake-up time and sleep current at -40, 27 and 85 °C, the transistor access time and access_fast_error_pct, and every parameter | all five | 631 to 808 s over its eight decks |
+| model_sleep | block leakage at -40, 27 and 85 °C and the model's sleep current | ff | 143 s |
+| sleep_write | wrong words after SLEEP rises 0.15 ns before a write's edge | ss | 287 s |
+| seq_tb | failures and unknown_outputs of the sequencer's logic bench, RTL and netlist | one | a few seconds of wall time |
+| seq_flow | route_violations, setup_slack_ns, hold_slack_ns | one | about 2 minutes of wall time on two threads |
 
-Every figure in that column comes from the `.ci/run` of commit b8ec0ad, with eight or nine runs
-at a time on eight cores. A CPU time is ngspice's own analysis time, printed by `rusage` at the end
-of each run, summed over the decks of a run for the model. Benches that print no `rusage` are given
-as the wall time of their run folder, from its first file to its last. The same run's CPU time
-varies by up to about 20 % from one run to the next on this machine: `access` at tt took 670 CPU seconds
-in the CI of 0683e93 and 564 s alone after it, and at b8ec0ad 471 s in the CI and 479 s alone.
+Every figure in that column comes from the `.ci/run` of commit 48ea757, with eight or nine runs at
+a time on eight cores, apart from the march's (see below). A CPU time is ngspice's own analysis
+time, printed by `rusage` at the end of each run, summed over the decks of a run for the model.
+Benches that print no `rusage` are given as the wall time of their run folder, from its first file
+to its last. The machine of that run has 2 GHz cores, on which the same decks take about twice the
+CPU time of the CI of commit b8ec0ad: the `access` deck of commit a80b494, unchanged since
+b8ec0ad, took 1005 CPU seconds at the crossing ff_wcs in a scratch run here, against 451 to 496 s
+for the access runs of that CI.
 
-The `.ci/run` of commit b8ec0ad started at 14:35 on eight cores, on a clean clone with an empty
-HOME and nothing else running, and ended with exit 0 after 2869 s (48 minutes) of wall time and
-330 CPU minutes (user 328.8, system 1.3), within the budget of 60 minutes and 350 CPU minutes. By
-ngspice's `rusage`, the macro's runs took 70 CPU minutes in `access`, 69 in `march`, 53 in
-`wake`, 33 in `model`, 10 in `sleep` and 7 in `power`; by wall time, `wm` took 11 minutes, `snm`
-8 and the five `array_rw` runs 81 on two cores. The array configuration's spec check took 2821 s and is now the
-longer of the two; the macro's took 2546 s and its fault check 161 s. The CI of commit 0683e93,
-with every bench on Gear integration and the wake deck at `trtol=1`, took 3246 s and 385.8 CPU
-minutes (`doc/failures.rst`), and the CI of commit 16f7cf5 5482 s and 540 CPU minutes. The CI of
-commit 09cc853 failed after 6308 s because three `array_rw` runs passed signoff's default
-30-minute time-out. The hand-written `array_rw` deck runs under that default again, at 14 to 18
-minutes of wall time a run in the CI of b8ec0ad.
+The `.ci/run` of commit 48ea757 started at 19:50 on eight cores, on a clean clone with an empty
+HOME, beside one scratch access run for its first five minutes, and ended after about 83 minutes
+of wall time with exit 2. Its `times` line was not reached, so its CPU time is the sum of the runs'
+own: about 600 CPU minutes (access 138, array_rw 133 by wall time, wake 101, march 75, model 58,
+sleep 19, wm 17 by wall time, power 14, the fault runs 13, snm 10 by wall time, powergate 7,
+column and sleep_write 5 each). This is over the budget of 60 minutes and 350 CPU minutes, which
+the CI of commit b8ec0ad met in 48 minutes and 330 CPU minutes on a faster machine. The macro's
+spec check took 4431 s and its fault check 385 s, and the array's spec check 4654 s, in which two
+`array_rw` runs came within two minutes of signoff's default 30-minute time-out, so `array_rw` now
+has a 60-minute time-out. The march with Gear takes about 70 CPU minutes a run on this machine,
+against about 55 minutes for a trapezoidal run that goes through, so a whole `.ci/run` of the final
+commit is expected to take about 85 minutes of wall time and 630 CPU minutes here.
 
 ## Planted faults
 
@@ -400,12 +444,12 @@ Each fault is a patch under `tests/faults/` that `signoff run` applies to a copy
 
 | Fault | Configuration | Slip | Aimed at | Status |
 |---|---|---|---|---|
-| colio_read_select_slip | fusarow | the read selects of the column pairs are decoded from the wrong polarity of CSEL | row column_function | caught by the column bench at every corner in `signoff sim` on a patched copy (5 wrong bits), and by row column_function in the fault check of the CI run (5 wrong bits at tt) |
-| colio_write_mux_slip | fusarow | the true bitline of column 1 is wired to the complement data line | row column_function | caught by the column bench at every corner in `signoff sim` on a patched copy (1 or 2 wrong bits), and by row column_function in the fault check of the CI run (2 wrong bits at ss) |
-| array_bitline_via_slip | array | the bitline Via1 is drawn in the q half of the cell only, so no BLB line reaches its pass gates | LVS | caught by LVS in the fault check of the array configuration in the CI run |
-| sequencer_precharge_release_slip | fusarow | the precharge release of the wake cycle takes WAKE_DONE in place of WAKE_TAIL, so after wake-up PRE_N falls before RWLOFF shows the word line off | row logic_bench | caught by row logic_bench in the fault check of the CI run (1608 failed checks over both views) |
-| fusarow_header_driver_supply_slip | fusarow | the header's gate driver sits on VDDP in place of VDD, so HDR falls with VDDP in sleep and the header turns back on | row model_sleep_current | caught by row model_sleep_current in the fault check of the CI run (model sleep current 6503 µA at ff, with VDDP held at 0 V and the header on) |
-| powergate_header_width_slip | fusarow | the header is drawn 200 µm wide in place of 20 µm | row model_sleep_current | listed miss on `signoff/pending`: in the fault check of the CI run the model's sleep current at ff rose from 1.729 to 1.862 µA, under the 2 µA limit |
+| colio_read_select_slip | fusarow | the read selects of the column pairs are decoded from the wrong polarity of CSEL | row column_function | caught by row column_function in the fault check of the CI run of 48ea757 (5 wrong bits at every corner) |
+| colio_write_mux_slip | fusarow | the true bitline of column 1 is wired to the complement data line | row column_function | caught by row column_function in the fault check of the CI run of 48ea757 (1 or 2 wrong bits at every corner) |
+| array_bitline_via_slip | array | the bitline Via1 is drawn in the q half of the cell only, so no BLB line reaches its pass gates | LVS | caught by LVS in the fault check of the array configuration in the CI run of 48ea757 |
+| sequencer_precharge_release_slip | fusarow | the precharge release of the wake cycle takes WAKE_DONE in place of WAKE_TAIL, so after wake-up PRE_N falls before RWLOFF shows the word line off | row logic_bench | caught by row logic_bench in the fault check of the CI run of 48ea757 (3298 failed checks over both views) |
+| fusarow_header_driver_supply_slip | fusarow | the header's gate driver sits on VDDP in place of VDD, so HDR falls with VDDP in sleep and the header turns back on | row model_sleep_current | caught by row model_sleep_current in the fault check of the CI run of 48ea757 (model sleep current 6503 µA at ff, with VDDP held at 0 V and the header on) |
+| powergate_header_width_slip | fusarow | the header is drawn 200 µm wide in place of 20 µm | row inrush | caught by row inrush in the fault check of the CI run of 48ea757 (12.66 mA at ff against 10 mA; 5.47 to 9.00 mA at the other corners, against 2.30 to 5.84 mA with the 20 µm header) |
 
 ## Files
 
