@@ -43,17 +43,16 @@ sg13g2_stdcell at build time and simulated as transistors in every macro bench.
 ## Results
 
 The figures below come from one `.ci/run` on a clean clone of commit 48ea757, with `../shared`
-beside it and an empty HOME, on eight cores, unless a row names another run. It ended with exit 2: SIGNOFF FAIL for the macro, where 34 of 35
-specification items passed and `function_typical` had no figure, because both of its `march` runs stopped
-with 'timestep too small' under trapezoidal integration, and SIGNOFF PASS for the array. The march
-deck was then moved to Gear integration, and its two runs at tt, made through `signoff sim` on the
-same circuits, give the `function_typical` figures below. The whole `.ci/run` was not repeated on
-that change (`doc/failures.rst`).
-Every macro bench in
-it simulates the array as its extracted layout (capacitance only) and every other block as its
-schematic, with the kit's devices and estimated wire loads outside the array. signoff's report
-labels these rows "on the schematic", because the periphery has no layout. The cell margin rows
-run the halfcell schematic, as the specification asks.
+beside it and an empty HOME, on eight cores, unless a row names another run. It ended with exit 2:
+SIGNOFF FAIL for the macro, where 34 of 35 specification items passed and `function_typical` had no
+figure, because both of its `march` runs stopped with 'timestep too small' under trapezoidal
+integration, and SIGNOFF PASS for the array. The march deck was then moved to Gear integration, and
+its two runs at tt, made through `signoff sim` on the same circuits, give the `function_typical`
+figures below. The whole `.ci/run` was not repeated on that change (`doc/failures.rst`).
+Every macro bench in it simulates the array as its extracted layout (capacitance only) and every
+other block as its schematic, with the kit's devices and estimated wire loads outside the array.
+signoff's report labels these rows "on the schematic", because the periphery has no layout. The cell
+margin rows run the halfcell schematic, as the specification asks.
 
 ### Specification rows
 
