@@ -58,7 +58,7 @@ module seq_tb;
   int n_done_up, n_rwloff_up, n_clamp_up, n_clamp_down, n_rclamp_up, n_rclamp_down;
   int n_iso_up, n_iso_down, n_hdr_up, n_hdr_down, n_pwr_ok_up, n_ready_up, n_ready_down, n_done_down;
   realtime t_clk, t_pre_up, t_pre_down, t_wlen_up, t_wlen_down, t_done_up, t_rwloff_up;
-  realtime t_hdr_up, t_hdr_down, t_pwr_ok_up, t_ready_up, t_sleep_up, t_clamp_down;
+  realtime t_hdr_up, t_hdr_down, t_pwr_ok_up, t_ready_up, t_sleep_up, t_sleep_down, t_clamp_down;
   int wlen_pulses = 0, rwlen_pulses = 0, wren_pulses = 0, rd_pulses = 0, sae_pulses = 0;
   int done_pulses = 0, ready_rises = 0, busy_rises = 0;
   logic [3:0] row_at_wlen;
@@ -87,6 +87,7 @@ module seq_tb;
   always @(posedge READY) begin t_ready_up = $realtime; n_ready_up = ++n_event; ready_rises++; end
   always @(negedge READY) n_ready_down = ++n_event;
   always @(posedge SLEEP) t_sleep_up = $realtime;
+  always @(negedge SLEEP) t_sleep_down = $realtime;
   always @(posedge dut.WREN) wren_pulses++;
   always @(posedge dut.RD) rd_pulses++;
   always @(posedge dut.SAE) sae_pulses++;
@@ -163,6 +164,21 @@ module seq_tb;
     if (dut.PRE_N !== 1'b0 || dut.WLEN !== 1'b0 || dut.RWLEN !== 1'b0 || dut.DONE !== 1'b0
         || dut.RWLOFF !== 1'b1 || dut.CLAMP !== 1'b1 || dut.RCLAMP !== 1'b1 || dut.ISO !== 1'b1)
       flag("HDR rose while the macro was not idle and clamped");
+
+  // Keep the clamps off driven word lines
+  // A clamp may rise only on a word line that is already low with its driver off. Reset forces the
+  // clamps at once, as the pin table states, so it is left out.
+  always @(posedge dut.RCLAMP) begin
+    #0.001;
+    if (RST_N === 1'b1 && dut.RCLAMP === 1'b1 && (dut.RWLEN !== 1'b0 || dut.RWL !== 1'b0))
+      flag($sformatf("RCLAMP rose with RWLEN %b RWL %b", dut.RWLEN, dut.RWL));
+  end
+
+  always @(posedge dut.CLAMP) begin
+    #0.001;
+    if (RST_N === 1'b1 && dut.CLAMP === 1'b1 && (dut.WLEN !== 1'b0 || dut.WL !== '0))
+      flag($sformatf("CLAMP rose with WLEN %b WL %h", dut.WLEN, dut.WL));
+  end
 
   always @(Q)
     if (q_watch && !q_may_change) flag($sformatf("Q changed to %h outside a read", Q));
@@ -342,7 +358,7 @@ module seq_tb;
   endtask
 
   // Wake without a clock
-  task automatic wake(input string when, input bit edge_in_wake);
+  task automatic wake(input string when, input real edge_after = -1.0);
     int wlen_before, rwlen_before, done_before, errors;
     bit seen;
     wlen_before = wlen_pulses;
@@ -353,7 +369,9 @@ module seq_tb;
     check(dut.HDR === 1'b0, {when, ": HDR falls at once when SLEEP falls"});
 
     // Clock an edge while the periphery ramps
-    if (edge_in_wake) begin
+    // The inputs change edge_after from SLEEP falling, and CLK rises 0.1 ns later.
+    if (edge_after >= 0.0) begin
+      #(edge_after);
       rules_waived = 1;
       EN = 1;
       WE = 1;
@@ -483,6 +501,60 @@ module seq_tb;
     first_access({"after ", name}, 0, address, 'x, 0);
   endtask
 
+  // Raise SLEEP again during a wake-up
+  // The macro is asleep when the case starts. SLEEP falls, rises again offset_ps later and stays
+  // high, so the wake-up is cut at that point. Every case must end asleep and idle with the header
+  // off, and the next wake-up and its first read must work.
+  task automatic wake_sleep_case(input int offset_ps);
+    int errors;
+    bit seen;
+    real offset;
+    string name;
+
+    offset = offset_ps / 1000.0;
+    name = $sformatf("SLEEP raised %.2f ns into the wake-up", offset);
+    SLEEP = 0;
+    #(offset) SLEEP = 1;
+    wait_hdr(seen);
+    check(seen, $sformatf("%s: HDR rises (%.2f ns after SLEEP)", name, t_hdr_up - t_sleep_up));
+    #20;
+    check(dut.HDR === 1'b1 && dut.PRE_N === 1'b0 && dut.WLEN === 1'b0 && dut.RWLEN === 1'b0
+          && dut.RWL === 1'b0 && dut.DONE === 1'b0 && dut.CLAMP === 1'b1 && dut.RCLAMP === 1'b1
+          && dut.ISO === 1'b1 && READY === 1'b0,
+          $sformatf("%s: asleep 20 ns later (HDR %b PRE_N %b RWLEN %b RWL %b DONE %b RCLAMP %b ISO %b)",
+                    name, dut.HDR, dut.PRE_N, dut.RWLEN, dut.RWL, dut.DONE, dut.RCLAMP, dut.ISO));
+    errors = storage_errors();
+    check(errors == 0 && Q === q_expected,
+          $sformatf("%s: every word kept (%0d wrong) and Q held at %h", name, errors, Q));
+    wake(name);
+    first_access({"after ", name}, 0, (offset_ps / 50) % 32, 'x, 0);
+  endtask
+
+  // Pulse RST_N during a wake-up
+  // RST_N falls offset_ps after SLEEP falls and rises 1 ns later, so the wake-up starts again from
+  // reset. READY must rise without a clock, no array word line may rise, and every word is kept.
+  task automatic wake_reset_case(input int offset_ps);
+    int wlen_before, errors;
+    bit seen;
+    real offset;
+    string name;
+
+    offset = offset_ps / 1000.0;
+    name = $sformatf("RST_N pulsed %.2f ns into the wake-up", offset);
+    wlen_before = wlen_pulses;
+    SLEEP = 0;
+    #(offset) RST_N = 0;
+    #1 RST_N = 1;
+    wait_ready_pin(seen);
+    check(seen && n_ready_up > n_done_up && n_done_up > n_pwr_ok_up,
+          {name, ": READY rises after a replica-only cycle, without a clock"});
+    errors = storage_errors();
+    check(wlen_pulses == wlen_before && errors == 0 && Q === q_expected,
+          $sformatf("%s: no word line (%0d WLEN), every word kept (%0d wrong) and Q held at %h", name,
+                    wlen_pulses - wlen_before, errors, Q));
+    first_access({"after ", name}, 1, (offset_ps / 50) % 32, 8'(offset_ps / 50) ^ 8'ha5, 0);
+  endtask
+
   // Clock edges at short periods
   // EN stays high and CLK runs at one period through a burst of edges with random accesses, so
   // that edges fall inside the access before them. READY as the edge comes decides what must
@@ -592,7 +664,8 @@ module seq_tb;
 
   // Run the cases
   initial begin
-    int wlen_before, rwlen_before, taken = 0, refused = 0;
+    int wlen_before, rwlen_before, taken = 0, refused = 0, sweep_cases = 0;
+    real wake_ns;
     logic [7:0] pattern;
 
     void'($value$plusargs("view=%s", view));
@@ -652,12 +725,12 @@ module seq_tb;
     $display("seq_tb: sleep from idle and wake-up");
     #5 enter_sleep("sleep from idle");
     ignored_edge("with EN high in sleep", 1);
-    #40 wake("wake-up from idle", 0);
+    #40 wake("wake-up from idle");
     first_access("after the wake-up from idle", 0, 5'd13, 'x, 0);
 
     $display("seq_tb: edge during the wake-up");
     #5 enter_sleep("sleep before the wake-up with an edge");
-    #20 wake("wake-up with an edge", 1);
+    #20 wake("wake-up with an edge", 0.0);
     first_access("after the wake-up with an edge", 1, 5'd21, 8'h3c, 1);
 
     $display("seq_tb: reset released with SLEEP high");
@@ -666,7 +739,7 @@ module seq_tb;
     #10 RST_N = 1;
     #30 check(dut.HDR === 1'b1 && READY === 1'b0 && dut.CLAMP === 1'b1 && dut.WLEN === 1'b0,
               "reset released with SLEEP high stays asleep with HDR high");
-    wake("wake-up after a reset in sleep", 0);
+    wake("wake-up after a reset in sleep");
     first_access("after a reset in sleep", 0, 5'd21, 'x, 0);
 
     $display("seq_tb: SLEEP swept around a read's CLK edge");
@@ -674,6 +747,39 @@ module seq_tb;
 
     $display("seq_tb: SLEEP swept around a write's CLK edge");
     for (int offset_ps = -1000; offset_ps <= 1000; offset_ps += 20) sleep_case(1, offset_ps);
+
+    $display("seq_tb: SLEEP raised again at every 50 ps of a wake-up");
+    #5 enter_sleep("sleep before the reference wake-up");
+    #20 wake("reference wake-up");
+    wake_ns = t_ready_up - t_sleep_down;
+    first_access("after the reference wake-up", 0, 5'd2, 'x, 0);
+    for (int offset_ps = 50; offset_ps <= $rtoi(wake_ns * 1000.0) + 50; offset_ps += 50) begin
+      #5 enter_sleep($sformatf("sleep before SLEEP is raised %.2f ns into the wake-up", offset_ps / 1000.0));
+      #20 wake_sleep_case(offset_ps);
+      sweep_cases++;
+    end
+    check(sweep_cases >= 20, $sformatf("wake-up of %.2f ns swept in %0d cases", wake_ns, sweep_cases));
+
+    $display("seq_tb: RST_N pulsed at every 50 ps of a wake-up");
+    sweep_cases = 0;
+    for (int offset_ps = 0; offset_ps <= $rtoi(wake_ns * 1000.0) + 50; offset_ps += 50) begin
+      #5 enter_sleep($sformatf("sleep before RST_N is pulsed %.2f ns into the wake-up", offset_ps / 1000.0));
+      #20 wake_reset_case(offset_ps);
+      sweep_cases++;
+    end
+    check(sweep_cases >= 20, $sformatf("wake-up of %.2f ns swept by RST_N in %0d cases", wake_ns, sweep_cases));
+
+    // The last edges end after READY rises, so the read after each wake-up follows READY by 5 ns.
+    $display("seq_tb: CLK edge at every 50 ps of a wake-up");
+    sweep_cases = 0;
+    for (int offset_ps = 0; offset_ps + 150 <= $rtoi(wake_ns * 1000.0); offset_ps += 50) begin
+      #5 enter_sleep($sformatf("sleep before a CLK edge %.2f ns into the wake-up", offset_ps / 1000.0 + 0.1));
+      #20 wake($sformatf("wake-up with a CLK edge %.2f ns after SLEEP fell", offset_ps / 1000.0 + 0.1),
+               offset_ps / 1000.0);
+      #5 access(0, (offset_ps / 50) % 32, 'x, 1);
+      sweep_cases++;
+    end
+    check(sweep_cases >= 20, $sformatf("wake-up of %.2f ns swept by CLK in %0d cases", wake_ns, sweep_cases));
 
     $display("seq_tb: CLK edges from 10 ns down to 1 ns apart");
     #10;

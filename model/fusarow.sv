@@ -274,14 +274,17 @@ module fusarow (
   // which the block simulation measures from PWR_OK to DONE at each temperature.
   logic [15:0] WL = '0;
   logic RWL = 1'b0, SAE = 1'b0;
+  realtime t_wake_done = 0.0;
   event fire;
 
   always @(posedge RWLEN) begin
     if (ISO) begin
       #(delay_at(t_replica_cycle[0], t_replica_cycle[1], t_replica_cycle[2], temp));
       if (RWLEN) begin
+        RWLOFF = 1'b0;
         RWL = 1'b1;
         DONE = 1'b1;
+        t_wake_done = $realtime;
       end
     end else begin
       #(t_clk_capture + t_capture_wlen + t_wlen_wl);
@@ -329,9 +332,10 @@ module fusarow (
   end
 
   // Delay READY by the wake-up handshake
-  // The handshake is measured from DONE to READY, and DONE's own clearing in precharge is
-  // already modelled, so only the rest of it delays READY here. It belongs to the wake-up alone,
-  // so a rise while the sequencer is awake (the end of an access) follows READY_SEQ at once.
+  // The handshake is measured from the wake cycle's DONE to READY, and the clearing of DONE and
+  // RWLOFF that READY_SEQ waits for is part of it, so READY rises one handshake after that DONE,
+  // or with READY_SEQ where that is later. It belongs to the wake-up alone, so a rise while the
+  // sequencer is awake (the end of an access) follows READY_SEQ at once.
   real ready_delay;
   bit waking = 1'b1;
 
@@ -341,7 +345,7 @@ module fusarow (
     if (READY_SEQ !== 1'b1) READY = 1'b0;
     else if (!waking) READY = 1'b1;
     else begin
-      ready_delay = delay_at(t_handshake[0], t_handshake[1], t_handshake[2], temp) - t_done_clear;
+      ready_delay = t_wake_done + delay_at(t_handshake[0], t_handshake[1], t_handshake[2], temp) - $realtime;
       #(ready_delay > 0.0 ? ready_delay : 0.0);
       if (READY_SEQ === 1'b1) begin
         READY = 1'b1;
