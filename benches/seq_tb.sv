@@ -502,9 +502,12 @@ module seq_tb;
   endtask
 
   // Raise SLEEP again during a wake-up
-  // The macro is asleep when the case starts. SLEEP falls, rises again offset_ps later and stays
-  // high, so the wake-up is cut at that point. Every case must end asleep and idle with the header
-  // off, and the next wake-up and its first read must work.
+  // SLEEP falls, rises again offset_ps later and stays high, so the wake-up is cut at that point.
+  // Every case must end asleep and idle with the header off, and the next wake-up and its first
+  // read must work.
+  int wake_cases[3];
+  string wake_case_inputs[3] = '{"SLEEP", "RST_N", "CLK"};
+
   task automatic wake_sleep_case(input int offset_ps);
     int errors;
     bit seen;
@@ -513,7 +516,8 @@ module seq_tb;
 
     offset = offset_ps / 1000.0;
     name = $sformatf("SLEEP raised %.2f ns into the wake-up", offset);
-    SLEEP = 0;
+    #5 enter_sleep({"sleep before ", name});
+    #20 SLEEP = 0;
     #(offset) SLEEP = 1;
     wait_hdr(seen);
     check(seen, $sformatf("%s: HDR rises (%.2f ns after SLEEP)", name, t_hdr_up - t_sleep_up));
@@ -528,6 +532,7 @@ module seq_tb;
           $sformatf("%s: every word kept (%0d wrong) and Q held at %h", name, errors, Q));
     wake(name);
     first_access({"after ", name}, 0, (offset_ps / 50) % 32, 'x, 0);
+    wake_cases[0]++;
   endtask
 
   // Pulse RST_N during a wake-up
@@ -541,8 +546,9 @@ module seq_tb;
 
     offset = offset_ps / 1000.0;
     name = $sformatf("RST_N pulsed %.2f ns into the wake-up", offset);
+    #5 enter_sleep({"sleep before ", name});
     wlen_before = wlen_pulses;
-    SLEEP = 0;
+    #20 SLEEP = 0;
     #(offset) RST_N = 0;
     #1 RST_N = 1;
     wait_ready_pin(seen);
@@ -553,6 +559,20 @@ module seq_tb;
           $sformatf("%s: no word line (%0d WLEN), every word kept (%0d wrong) and Q held at %h", name,
                     wlen_pulses - wlen_before, errors, Q));
     first_access({"after ", name}, 1, (offset_ps / 50) % 32, 8'(offset_ps / 50) ^ 8'ha5, 0);
+    wake_cases[1]++;
+  endtask
+
+  // Clock an edge during a wake-up
+  // The inputs change offset_ps after SLEEP falls and CLK rises 0.1 ns later, with EN high. The
+  // last edges end after READY rises, so the read after the wake-up follows READY by 5 ns.
+  task automatic wake_edge_case(input int offset_ps);
+    string name;
+
+    name = $sformatf("wake-up with a CLK edge %.2f ns after SLEEP fell", offset_ps / 1000.0 + 0.1);
+    #5 enter_sleep({"sleep before the ", name});
+    #20 wake(name, offset_ps / 1000.0);
+    #5 access(0, (offset_ps / 50) % 32, 'x, 1);
+    wake_cases[2]++;
   endtask
 
   // Clock edges at short periods
@@ -664,8 +684,7 @@ module seq_tb;
 
   // Run the cases
   initial begin
-    int wlen_before, rwlen_before, taken = 0, refused = 0, sweep_cases = 0;
-    real wake_ns;
+    int wlen_before, rwlen_before, taken = 0, refused = 0, wake_ps;
     logic [7:0] pattern;
 
     void'($value$plusargs("view=%s", view));
@@ -748,38 +767,19 @@ module seq_tb;
     $display("seq_tb: SLEEP swept around a write's CLK edge");
     for (int offset_ps = -1000; offset_ps <= 1000; offset_ps += 20) sleep_case(1, offset_ps);
 
-    $display("seq_tb: SLEEP raised again at every 50 ps of a wake-up");
+    $display("seq_tb: SLEEP, RST_N and CLK at every 50 ps of a wake-up");
     #5 enter_sleep("sleep before the reference wake-up");
     #20 wake("reference wake-up");
-    wake_ns = t_ready_up - t_sleep_down;
+    wake_ps = $rtoi((t_ready_up - t_sleep_down) * 1000.0);
     first_access("after the reference wake-up", 0, 5'd2, 'x, 0);
-    for (int offset_ps = 50; offset_ps <= $rtoi(wake_ns * 1000.0) + 50; offset_ps += 50) begin
-      #5 enter_sleep($sformatf("sleep before SLEEP is raised %.2f ns into the wake-up", offset_ps / 1000.0));
-      #20 wake_sleep_case(offset_ps);
-      sweep_cases++;
+    for (int offset_ps = 0; offset_ps <= wake_ps + 50; offset_ps += 50) begin
+      if (offset_ps > 0) wake_sleep_case(offset_ps);
+      wake_reset_case(offset_ps);
+      if (offset_ps + 150 <= wake_ps) wake_edge_case(offset_ps);
     end
-    check(sweep_cases >= 20, $sformatf("wake-up of %.2f ns swept in %0d cases", wake_ns, sweep_cases));
-
-    $display("seq_tb: RST_N pulsed at every 50 ps of a wake-up");
-    sweep_cases = 0;
-    for (int offset_ps = 0; offset_ps <= $rtoi(wake_ns * 1000.0) + 50; offset_ps += 50) begin
-      #5 enter_sleep($sformatf("sleep before RST_N is pulsed %.2f ns into the wake-up", offset_ps / 1000.0));
-      #20 wake_reset_case(offset_ps);
-      sweep_cases++;
-    end
-    check(sweep_cases >= 20, $sformatf("wake-up of %.2f ns swept by RST_N in %0d cases", wake_ns, sweep_cases));
-
-    // The last edges end after READY rises, so the read after each wake-up follows READY by 5 ns.
-    $display("seq_tb: CLK edge at every 50 ps of a wake-up");
-    sweep_cases = 0;
-    for (int offset_ps = 0; offset_ps + 150 <= $rtoi(wake_ns * 1000.0); offset_ps += 50) begin
-      #5 enter_sleep($sformatf("sleep before a CLK edge %.2f ns into the wake-up", offset_ps / 1000.0 + 0.1));
-      #20 wake($sformatf("wake-up with a CLK edge %.2f ns after SLEEP fell", offset_ps / 1000.0 + 0.1),
-               offset_ps / 1000.0);
-      #5 access(0, (offset_ps / 50) % 32, 'x, 1);
-      sweep_cases++;
-    end
-    check(sweep_cases >= 20, $sformatf("wake-up of %.2f ns swept by CLK in %0d cases", wake_ns, sweep_cases));
+    foreach (wake_cases[input_index])
+      check(wake_cases[input_index] >= 20, $sformatf("wake-up of %0d ps swept by %s in %0d cases", wake_ps,
+                                                     wake_case_inputs[input_index], wake_cases[input_index]));
 
     $display("seq_tb: CLK edges from 10 ns down to 1 ns apart");
     #10;

@@ -20,7 +20,7 @@ RGRID grid 0 1meg
 * Q all ones after a write and a read of word 5, then the first sleep. SLEEP falls and rises
 * again during the replica-only cycle of the wake-up, which starts the second sleep. After it, a
 * read of word 12 leaves Q all zeros and a write of ones goes to word 21, another row and column,
-* before the third sleep. Slot 4007 is the first whose inputs change 39 ns after SLEEP falls.
+* before the third sleep. Slot 4007 is the first whose inputs change at least 38 ns after SLEEP falls.
 let first_edge = 20n
 let period = 10n
 compose cycle_slot    values 0   1   4007 4008
@@ -31,10 +31,10 @@ compose cycle_speed   values 0   0   0    0
 .include sequence.ctl
 
 * three sleeps of 20 us, the last from the idle slot after the write to the end of the run
-* SLEEP rises again 0.75 ns after it falls, between PWR_OK rising (about 0.45 ns) and the
-* replica-only cycle's DONE (about 1.3 ns); sleep_in_wake_cycle shows that it did.
+* SLEEP rises again 1.25 ns after it falls, between PWR_OK rising (0.9 ns at the pins) and the
+* replica-only cycle's DONE; sleep_in_wake_cycle shows that it did.
 let settle = 20u
-let reraise = 0.75n
+let reraise = 1.25n
 let sleep_times = vector(5)
 let sleep_times[0] = 45n
 let sleep_times[1] = 45n + settle
@@ -68,13 +68,14 @@ let start_checker = @vchecker[dc]
 
 * SLEEP's second rise between PWR_OK rising and DONE rising in the cut wake-up; each time
 * starts at a value that fails the order, which a failed measure keeps
+* DONE can pulse while VDDP ramps, so the cycle's DONE is its first rise after PWR_OK.
 let woken = sleep_times[1]
 let pwr_ok_rise = 1
 let sleep_rise = 0
 let done_rise = 0
 meas tran pwr_ok_rise when v(xdut.pwr_ok)=half rise=1 td=$&woken
 meas tran sleep_rise when v(sleep)=half rise=1 td=$&woken
-meas tran done_rise when v(xdut.done)=half rise=1 td=$&woken
+meas tran done_rise when v(xdut.done)=half rise=1 td=$&pwr_ok_rise
 let sleep_in_wake_cycle = (pwr_ok_rise lt sleep_rise) * (sleep_rise lt done_rise)
 let pwr_ok_after_ns = (pwr_ok_rise - woken) * 1e9
 let sleep_after_ns = (sleep_rise - woken) * 1e9

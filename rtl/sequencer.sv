@@ -31,7 +31,7 @@ module sequencer (
   logic accept, accept_drive, busy, busy_rst_n, data_rst_n, we_q, rd_q, active;
   logic iso_in, iso_in_n, done_i, rwloff_i, rwloff_pre, wake_tail;
   logic awake, asleep, wake_busy, wake_done, wake_set, wake_run;
-  logic sleep_late, sleep_go, wake_start, wake_seen, wake_end, wake_go, idle, sleep_n;
+  logic sleep_late, sleep_go, wake_start, wake_seen, wake_end, wake_go, idle, sleep_n, wake_open;
   logic awake_rst_n, wake_busy_rst_n, wake_done_rst_n;
   logic [5:0] sleep_tap;
 
@@ -149,12 +149,17 @@ module sequencer (
 
   // Drive clamps, isolation and header
   // ISOIN and RCLAMP drop as soon as PWR_OK is high, ahead of the replica-only cycle.
-  // HDR waits for the full sleep-entry condition, so it never turns the header off during a wake-up cycle.
-  assign iso_in   = asleep & (SLEEP | ~PWR_OK | ~RST_N);
-  assign iso_in_n = ~iso_in;
-  assign RCLAMP   = iso_in;
-  assign CLAMP    = asleep;
-  assign ISO      = asleep;
-  assign HDR      = sleep_go & asleep & RST_N;
+  // SLEEP does not raise them again once a wake cycle has started. That cycle runs on, its DONE is
+  // seen and RWLOFF shows RWL low before sleep entry resets WAKE_DONE, and only then do RCLAMP and
+  // the isolation rise. Isolating DONE mid-cycle would hold the cycle open for the whole sleep.
+  // HDR waits for the sleep-entry condition and the isolation, so it never turns the header off
+  // during a wake-up cycle.
+  assign wake_open = wake_busy | wake_done;
+  assign iso_in    = asleep & ((SLEEP & ~wake_open) | ~PWR_OK | ~RST_N);
+  assign iso_in_n  = ~iso_in;
+  assign RCLAMP    = iso_in;
+  assign CLAMP     = asleep;
+  assign ISO       = asleep;
+  assign HDR       = sleep_go & iso_in & RST_N;
 
 endmodule

@@ -110,3 +110,15 @@ def test_early_edges_are_judged(tmp_path, old, new, message):
     found = figures(result.stdout)
     assert found["failures_rtl"] > 0 and found["failures_netlist"] > 0
     assert any("FAIL" in line and message in line for line in result.stdout.splitlines())
+
+
+def test_sleep_during_the_wake_cycle_is_judged(tmp_path):
+    # SLEEP that isolates DONE while the replica-only cycle runs holds that cycle open with the
+    # header on, which the wake-up sweep must fail on both views.
+    result = run_bench(make_copy(tmp_path, "((SLEEP & ~wake_open) | ~PWR_OK", "(SLEEP | ~PWR_OK"))
+    assert result.returncode == 0, result.stderr
+    found = figures(result.stdout)
+    assert found["failures_rtl"] > 0 and found["failures_netlist"] > 0
+    lines = [line for line in result.stdout.splitlines() if "FAIL" in line]
+    assert any("into the wake-up: asleep 20 ns later (HDR 0" in line for line in lines)
+    assert any("RCLAMP rose with RWLEN 1" in line for line in lines)
