@@ -65,6 +65,8 @@ foreach speed fast slow
   meas tran clk_rise when v(clk)=half rise=1 td=$&before
   .include qtime.ctl
   let {$speed}_ns = (q_last - clk_rise) * 1e9
+  .include cycle.ctl
+  let {$speed}_cycle_ns = cycle_ns
   .include edges.ctl
   let {$speed}_wl_sae_ns = wl_sae_ns
 
@@ -93,6 +95,8 @@ echo "split_gain = $&split_gain"
 echo "pre_after_wl_ns = $&pre_after_wl_ns"
 echo "pre_after_sae_ns = $&pre_after_sae_ns"
 echo "pre_before_wl_ns = $&pre_before_wl_ns"
+echo "cycle_fast_ns = $&fast_cycle_ns"
+echo "cycle_slow_ns = $&slow_cycle_ns"
 echo "t_reset_ready_ns = $&t_reset_ready_ns"
 echo "reads = $&reads"
 echo "accesses_run = $&accesses_run"

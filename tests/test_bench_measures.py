@@ -246,3 +246,39 @@ def test_a_missing_done_node_fails(tmp_path):
     figures, log = run_deck(tmp_path, {"other": pwl([(0, 0)])}, runs_control())
     assert "accesses_run" not in figures, log
     assert re.search(r"(?i)error.*xdut\.done|done.*not available|no such vector", log), log
+
+
+# self-timed cycle
+def cycle_control(after):
+    return settle([f"let after = {after}n", "meas tran clk_rise when v(clk)=half rise=1 td=$&after",
+                   ".include cycle.ctl", 'echo "cycle_ns = $&cycle_ns"'])
+
+
+def test_cycle_runs_from_the_edge_to_ready_returning(tmp_path):
+    # CLK crosses half supply at 10.025 ns, READY falls at 11 ns and returns at 18.125 ns
+    sources = {"clk": pulses((10, 15)), "ready": pwl([(0, SUPPLY), (11, SUPPLY), (11.05, 0), (18.1, 0), (18.15, SUPPLY)])}
+    figures, log = run_deck(tmp_path, sources, cycle_control(10))
+    assert figures["cycle_ns"] == pytest.approx(8.1, abs=0.01), log
+
+
+def test_cycle_ignores_a_ready_rise_before_the_edge(tmp_path):
+    # READY also rises at 5 ns, and a second access's edge at 25 ns comes after the one judged
+    sources = {"clk": pulses((10, 15), (25, 30)),
+               "ready": pwl([(0, 0), (5, 0), (5.05, SUPPLY), (11, SUPPLY), (11.05, 0), (14.1, 0), (14.15, SUPPLY),
+                             (26, SUPPLY), (26.05, 0), (33.1, 0), (33.15, SUPPLY)])}
+    figures, log = run_deck(tmp_path, sources, cycle_control(10))
+    assert figures["cycle_ns"] == pytest.approx(4.1, abs=0.01), log
+    figures, log = run_deck(tmp_path, sources, cycle_control(25))
+    assert figures["cycle_ns"] == pytest.approx(8.1, abs=0.01), log
+
+
+def test_ready_that_never_returns_fails_the_cycle(tmp_path):
+    sources = {"clk": pulses((10, 15)), "ready": pwl([(0, SUPPLY), (11, SUPPLY), (11.05, 0)])}
+    figures, log = run_deck(tmp_path, sources, cycle_control(10))
+    assert figures["cycle_ns"] > 1e8, log
+
+
+def test_a_missing_ready_node_fails(tmp_path):
+    figures, log = run_deck(tmp_path, {"clk": pulses((10, 15))}, cycle_control(10))
+    assert figures["cycle_ns"] > 1e8, log
+    assert re.search(r"(?i)no such vector as 'v\(ready\)'", log), log
