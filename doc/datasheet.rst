@@ -123,21 +123,60 @@ Timing rules
      - at least 1 ns
    * - EN after SLEEP rises, and while RST_N is low
      - low until READY is high
+   * - CLK while SLEEP is high
+     - held low or high
 
-The CLK period of 10 ns is the least period that ``make period`` found at the slowest corner,
-8.5 ns at ss, with 1.5 ns of margin for mismatch and the crossings. The sweep runs the ``access``
-bench (writes, fast and slow reads, Q held through a write) and walks its period down in 0.5 ns
-steps from a period that passes until a figure is missed or an access does not run. The slow read
-sets the least period, because its cycle ends only after both replica sections have been
-precharged again (at ss, 8.1 ns from CLK rising to READY rising, against 6.8 ns for a fast read).
-The ``access`` bench runs at 10 ns at every corner in CI, so CI proves the rule.
+The CLK period of 10 ns keeps READY high for at least 1 ns before every edge at every corner, as
+the READY-to-CLK rule asks. The longest self-timed cycle is a slow read's at ss, which ends
+7.64 ns after CLK rising, because a slow read's cycle ends only after both replica sections have
+been precharged again. The ``access`` bench runs at 10 ns at every corner in CI and prints the
+cycle of its timed reads, from CLK rising to READY rising at the pins.
+
+Source: ``access`` bench, ``.ci/run`` of commit 9d62ef4, extracted array, no mismatch.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Fast read cycle
+     - Slow read cycle
+     - READY high before the next edge at 10 ns
+   * - tt
+     - 3.94 ns
+     - 4.73 ns
+     - 5.27 ns
+   * - ss
+     - 6.38 ns
+     - 7.64 ns
+     - 2.36 ns
+   * - ff
+     - 2.76 ns
+     - 3.31 ns
+     - 6.69 ns
+   * - sf
+     - 4.95 ns
+     - 5.88 ns
+     - 4.12 ns
+   * - fs
+     - 5.09 ns
+     - 6.12 ns
+     - 3.88 ns
+
+``make period`` walks the ``access`` bench's period down in 0.5 ns steps from a period that passes
+until a figure is missed or an access does not run. The table below is its record of an earlier
+tree. In every failing run the second of two slow reads found READY low and was refused. The
+sweep judged only whether every access ran, not the READY-to-CLK rule, so its periods are not
+periods that you can use. At ss its 8.5 ns breaks the rule. With an 8.5 ns period at ss the slow
+read that follows a slow read was still taken, but its edge came only 0.86 ns after READY rose,
+so whether it is taken rests on a few tenths of a nanosecond. Against the cycles above, the
+sweep's periods at tt, ff and fs also leave READY high for less than 1 ns before the edge.
 
 .. list-table::
    :header-rows: 1
    :widths: 20 25 25 30
 
    * - Corner
-     - Least period
+     - Least period that passed
      - Next step down
      - Why the next step fails
    * - tt
@@ -163,7 +202,8 @@ The ``access`` bench runs at 10 ns at every corner in CI, so CI proves the rule.
 
 Source: ``make period`` on the working tree before commit 661853a, with the second replica word
 line at 136 dummy gates in place of the final 128 (about 10 ps of the slow read's cycle),
-extracted array, no mismatch.
+extracted array, no mismatch. The 8.5 ns run at ss is a ``signoff sim`` of the ``access`` bench on
+the circuit of commit 9d62ef4.
 
 The setup time of 0.8 ns is the least that a testbench has applied (the wake bench, at every
 corner). No setup sweep has been run, so treat it as a tested value and not as a characterised
@@ -214,8 +254,11 @@ was accepted before SLEEP rose completes, and Q takes its data. The sequencer th
 line clamps and the isolation gates and switches the header off. VDDP decays while the array keeps
 its data on VDDA. You must hold EN low from SLEEP rising until READY is high again.
 
+Hold CLK still while SLEEP is high. The sequencer stays on VDD, so a running CLK adds its switching
+current, and the sleep current is specified with CLK stopped.
+
 A CLK edge less than 1 ns after SLEEP rises may or may not start an access, and either way no word
-is damaged. In the ``sleep_write`` bench at ss (``.ci/run`` of commit 48ea757, extracted array)
+is damaged. In the ``sleep_write`` bench at ss (``.ci/run`` of commit 9d62ef4, extracted array)
 SLEEP rose 0.15 ns before a write's edge. The write was accepted and completed whole, the macro
 went to sleep, and no other word changed.
 
@@ -229,6 +272,11 @@ decoder, the replica path and the precharge work at the present VDDP. The sequen
 the clamps and the isolation gates and raises READY. No clock is needed, and CLK edges while READY
 is low are ignored. The wake-up time is measured from SLEEP falling to the last Q bit of the first
 fast read, clocked 1 ns after READY.
+
+You can raise SLEEP again at any point of the wake-up. Before PWR_OK rises, the macro enters sleep
+as it does from idle. Once the replica-only cycle has started, it runs to its end, and the sequencer
+raises the replica clamp and the isolation and switches the header off only after DONE has been
+seen and the replica word line is low again.
 
 Reset
 ~~~~~
@@ -277,7 +325,7 @@ The figures are checked at five corners. Passives are the kit's typical values u
      - typical
 
 The table below gives the limits of the specification and the worst figure over the corners. The
-figures come from one ``.ci/run`` of commit 48ea757, except function_typical (see its row). In that run every macro bench simulates the
+figures come from one ``.ci/run`` of commit 9d62ef4. In that run every macro bench simulates the
 drawn array as its extracted layout (capacitance only) and the periphery as its schematic with
 estimated wire loads. The cell margins come from the bitcell schematic with the kit's mismatch on
 every transistor.
@@ -293,12 +341,12 @@ every transistor.
      - Source
    * - access_fast
      - at most 5 ns
-     - 2.96 ns
+     - 2.90 ns
      - ss
      - extracted array
    * - access_slow
      - at most 10 ns
-     - 3.52 ns
+     - 3.47 ns
      - ss
      - extracted array
    * - split_slow
@@ -315,7 +363,7 @@ every transistor.
      - 0 errors
      - 0
      - tt, both speeds
-     - extracted array, ``signoff sim`` of the Gear march deck after that run, whose march stopped
+     - extracted array
    * - rsnm_4sigma
      - at least 40 mV
      - 57.9 mV
@@ -328,8 +376,8 @@ every transistor.
      - schematic with mismatch
    * - wake
      - at most 20 ns
-     - 10.71 ns
-     - ss (10.81 ns at the crossing ss_hot)
+     - 10.48 ns
+     - ss
      - extracted array
    * - retention
      - 1
@@ -338,18 +386,18 @@ every transistor.
      - extracted array
    * - sleep_current
      - at most 2 µA
-     - 1.580 µA
+     - 1.592 µA
      - ff
      - extracted array
    * - supply_current
      - at most 400 µA
-     - 267 µA
+     - 265.8 µA
      - tt
      - extracted array
    * - model_agreement
      - at most 15 %
-     - 1.60 %
-     - tt
+     - 0.42 %
+     - fs
      - model against one read on the extracted array
    * - logic_bench
      - 0 failures
@@ -368,17 +416,17 @@ every transistor.
      - kit's OpenROAD flow
    * - flow_setup
      - at least 0 ns
-     - 0.071 ns
+     - 0.036 ns
      - slow Liberty corner
      - kit's OpenROAD flow, 5 % derate
    * - flow_hold
      - at least 0 ns
-     - 0.082 ns
+     - 0.107 ns
      - fast Liberty corner
      - kit's OpenROAD flow, 5 % derate
    * - wake_stretch (stretch)
      - at most 10 ns
-     - 10.71 ns
+     - 10.48 ns
      - ss
      - extracted array, missed
    * - rsnm_6sigma (stretch)
@@ -395,7 +443,7 @@ with every Q bit toggling, writes, checks that Q holds through the write, and re
 access time runs from CLK rising at the pin to the last Q bit valid. The split is the bitline
 difference at sense enable.
 
-Source: ``access`` bench, ``.ci/run`` of commit 48ea757, extracted array, at a 10 ns CLK period.
+Source: ``access`` bench, ``.ci/run`` of commit 9d62ef4, extracted array, at a 10 ns CLK period.
 
 .. list-table::
    :header-rows: 1
@@ -407,39 +455,39 @@ Source: ``access`` bench, ``.ci/run`` of commit 48ea757, extracted array, at a 1
      - Slow split (mV)
      - Errors
    * - tt
-     - 1.80
-     - 2.15
+     - 1.77
+     - 2.11
      - 268
      - 589
      - 0
    * - ss
-     - 2.96
-     - 3.52
-     - 220
-     - 379
+     - 2.90
+     - 3.47
+     - 219
+     - 376
      - 0
    * - ff
-     - 1.24
-     - 1.50
+     - 1.22
+     - 1.48
      - 281
      - 632
      - 0
    * - sf
-     - 2.27
-     - 2.72
+     - 2.23
+     - 2.67
      - 204
      - 329
      - 0
    * - fs
-     - 2.35
-     - 2.79
+     - 2.29
+     - 2.74
      - 275
      - 652
      - 0
 
 With the kit's mismatch on every transistor, the same bench read every bit correctly at ss and sf,
-two samples each. The fast access time was 2.90 to 3.01 ns at ss and 2.25 to 2.29 ns at sf, and
-the smallest slow split was 324 mV (sf, sample 2).
+two samples each. The fast access time was 2.86 to 2.91 ns at ss and 2.22 to 2.24 ns at sf, and
+the smallest slow split was 284 mV (ss, sample 1).
 
 Cell margins
 ~~~~~~~~~~~~
@@ -449,7 +497,7 @@ shift on the devices that the stored data holds on. Read SNM comes from butterfl
 write margin from bitline write-trip sweeps. Each figure is the sample mean minus 4 or 6 standard
 deviations in the worse storage state.
 
-Source: ``snm`` and ``wm`` benches, ``.ci/run`` of commit 48ea757, bitcell schematic with mismatch.
+Source: ``snm`` and ``wm`` benches, ``.ci/run`` of commit 9d62ef4, bitcell schematic with mismatch.
 The cell and the seeds are those of the CI of commit b8ec0ad, and every figure is unchanged.
 
 .. list-table::
@@ -489,7 +537,7 @@ The wake bench wakes the macro twice, once after 1 µs of sleep and once from a 
 switch discharged during the second sleep. It reports the worse of the two. Retention is judged on
 all 256 storage nodes and on the first reads after each wake.
 
-Source: ``wake`` bench, ``.ci/run`` of commit 48ea757, extracted array.
+Source: ``wake`` bench, ``.ci/run`` of commit 9d62ef4, extracted array.
 
 .. list-table::
    :header-rows: 1
@@ -500,43 +548,45 @@ Source: ``wake`` bench, ``.ci/run`` of commit 48ea757, extracted array.
      - From a collapsed VDDP (ns)
      - Data retained
    * - tt
-     - 7.15
-     - 6.53
-     - 7.15
+     - 7.01
+     - 6.38
+     - 7.01
      - yes
    * - ss
-     - 10.71
-     - 9.85
-     - 10.71
+     - 10.48
+     - 9.60
+     - 10.48
      - yes
    * - ff
-     - 5.41
-     - 4.94
-     - 5.41
+     - 5.31
+     - 4.86
+     - 5.31
      - yes
    * - sf
-     - 8.53
-     - 7.90
-     - 8.53
+     - 8.41
+     - 7.71
+     - 8.41
      - yes
    * - fs
-     - 8.93
-     - 8.12
-     - 8.93
+     - 8.75
+     - 7.91
+     - 8.75
      - yes
 
-The wake bench also ran once at the four crossings of ``doc/crossings.rst``, outside CI. Its worst
-wake-up there is 10.81 ns at ss_hot (slow transistors, 1.08 V, 85 °C), where the header is weakest,
-above the 10.71 ns of ss, with every cell retained.
+The wake bench also ran once at the four crossings of ``doc/crossings.rst``, outside CI, on the
+circuits of commit 661853a, before the sequencer's isolation term changed. Its worst wake-up there
+was 10.81 ns at ss_hot (slow transistors, 1.08 V, 85 °C), where the header is weakest, with every
+cell retained. The crossings were not run again with the present sequencer.
 
 Supply currents
 ~~~~~~~~~~~~~~~
 
-The sleep bench runs at ff, where leakage is highest. It sleeps twice for 20 µs and reports the
-larger settled current. The power bench runs at tt with alternating fast reads and writes at
-100 MHz.
+The sleep bench runs at ff, where leakage is highest. It sleeps three times for 20 µs with CLK
+stopped and reports the largest settled current. Before its second sleep SLEEP falls and rises
+again 1.39 ns later at the pins, inside the wake-up's replica-only cycle. The power bench runs at
+tt with alternating fast reads and writes at 100 MHz.
 
-Source: ``sleep`` and ``power`` benches, ``.ci/run`` of commit 48ea757, extracted array.
+Source: ``sleep`` and ``power`` benches, ``.ci/run`` of commit 9d62ef4, extracted array.
 
 .. list-table::
    :header-rows: 1
@@ -546,16 +596,19 @@ Source: ``sleep`` and ``power`` benches, ``.ci/run`` of commit 48ea757, extracte
      - Value
    * - Sleep current, Q all ones after a read
      - ff
-     - 1.514 µA
+     - 1.527 µA
+   * - Sleep current after SLEEP cut the wake-up's replica-only cycle
+     - ff
+     - 1.527 µA
    * - Sleep current, Q all zeros after a write of ones
      - ff
-     - 1.580 µA
+     - 1.592 µA
    * - Settled VDDP in sleep
      - ff
      - 0.178 V
    * - Supply current, 100 MHz, alternating reads and writes
      - tt
-     - 267 µA
+     - 265.8 µA
 
 Wake-up inrush
 ~~~~~~~~~~~~~~
@@ -567,7 +620,7 @@ VDDP side (row decoder, column blocks, sense amplifiers, replica, the extracted 
 bitlines and the estimated wire loads), about 2.2 pF with the two decoupling plates. Design your
 VDD supply for the peak below. The ramp runs from HDR falling to VDDP at 90 % of VDD.
 
-Source: ``powergate`` bench, ``.ci/run`` of commit 48ea757, extracted array, schematic periphery.
+Source: ``powergate`` bench, ``.ci/run`` of commit 9d62ef4, extracted array, schematic periphery.
 
 .. list-table::
    :header-rows: 1
@@ -610,8 +663,8 @@ is a stretch row, so it gates nothing, and ``signoff/pending`` is empty.
    * - Row or check
      - Reason
    * - wake_stretch (stretch)
-     - Missed at ss, 10.66 ns against 10 ns, after three recorded attempts. It is met at tt, ff, sf
-       and fs.
+     - Missed at ss, 10.48 ns against 10 ns (``.ci/run`` of commit 9d62ef4), after three recorded
+       attempts. It is met at tt, ff, sf and fs.
 
 Checks that do not apply
 ------------------------
@@ -627,7 +680,7 @@ The real-number model gives access time per speed, wake-up time and sleep curren
 that block simulations make at each corner. Its fast access time is compared with the transistors
 at each corner, and the specification allows at most 15 % between them.
 
-Source: ``model`` bench, ``.ci/run`` of commit 48ea757. The model's parameters come from block
+Source: ``model`` bench, ``.ci/run`` of commit 9d62ef4. The model's parameters come from block
 simulations with the extracted array's wire loads, and the transistor access time from one fast
 read of the whole macro with the extracted array. The wake-up time is to the first read clocked
 1 ns after READY, from a collapsed VDDP, at the corner's temperature. The sleep current is at the
@@ -644,40 +697,40 @@ corner's process and supply and 85 °C, with VDDP collapsed.
      - Wake-up, model (ns)
      - Sleep current at 85 °C, model (µA)
    * - tt
-     - 1.748
-     - 1.776
-     - 1.60
-     - 2.119
-     - 6.82
-     - 0.247
+     - 1.727
+     - 1.724
+     - 0.19
+     - 2.098
+     - 6.70
+     - 0.252
    * - ss
-     - 2.887
-     - 2.897
-     - 0.36
-     - 3.462
-     - 10.36
-     - 0.029
+     - 2.821
+     - 2.833
+     - 0.42
+     - 3.399
+     - 10.13
+     - 0.033
    * - ff
-     - 1.208
-     - 1.213
-     - 0.44
-     - 1.477
-     - 5.14
-     - 1.741
+     - 1.192
+     - 1.193
+     - 0.10
+     - 1.461
+     - 5.05
+     - 1.755
    * - sf
-     - 2.216
-     - 2.243
-     - 1.19
-     - 2.671
-     - 8.24
-     - 0.355
+     - 2.195
+     - 2.203
+     - 0.38
+     - 2.651
+     - 8.09
+     - 0.360
    * - fs
-     - 2.261
-     - 2.255
-     - 0.28
-     - 2.733
-     - 8.52
-     - 0.291
+     - 2.222
+     - 2.213
+     - 0.42
+     - 2.696
+     - 8.35
+     - 0.299
 
 Sequencer logic and flow
 ~~~~~~~~~~~~~~~~~~~~~~~~
@@ -686,13 +739,16 @@ The logic bench ``seq_tb`` runs the sequencer's RTL and its synthesised netlist 
 the model. It resets from unknown values, writes and reads every word at both speeds, checks the
 order of PRE_N, WLEN, the word line, SAE and RWLOFF on every access, checks that Q holds through
 writes and sleep, sleeps and wakes, and sweeps SLEEP over ±1 ns around a read's and a write's CLK
-edge in 20 ps steps. It also clocks bursts of reads and writes at every period from 10 ns down to
-1 ns in 0.5 ns steps and checks that every edge taken with READY high runs and every other is
-refused. The flow check ``seq_flow`` takes the RTL through the kit's stock OpenROAD
+edge in 20 ps steps. At every 50 ps of a wake-up it raises SLEEP again, pulses RST_N for 1 ns, or
+clocks an edge with EN high, and checks that the macro ends asleep with the header off or awake
+with no word line run, that no clamp rises while its word line is driven or still high, and that
+the next wake-up and read work. It also clocks bursts of reads and writes at every period from
+10 ns down to 1 ns in 0.5 ns steps and checks that every edge taken with READY high runs and every
+other is refused. The flow check ``seq_flow`` takes the RTL through the kit's stock OpenROAD
 flow with a 10 ns clock, the pin rules as input delays and a 5 % derate, and times the routed
 block at the flow's slow (1.08 V, 125 °C) and fast (1.32 V, -40 °C) Liberty corners.
 
-Source: ``seq_tb`` and ``seq_flow`` benches, ``.ci/run`` of commit 48ea757.
+Source: ``seq_tb`` and ``seq_flow`` benches, ``.ci/run`` of commit 9d62ef4.
 
 .. list-table::
    :header-rows: 1
@@ -700,7 +756,7 @@ Source: ``seq_tb`` and ``seq_flow`` benches, ``.ci/run`` of commit 48ea757.
    * - Figure
      - Value
    * - Checks passed, RTL and netlist
-     - 8022 and 8022
+     - 11794 and 11794
    * - Failed checks (row logic_bench)
      - 0
    * - Unknown outputs after reset (row logic_reset)
@@ -708,9 +764,9 @@ Source: ``seq_tb`` and ``seq_flow`` benches, ``.ci/run`` of commit 48ea757.
    * - Routing violations (row flow_violations)
      - 0
    * - Worst setup slack, slow corner (row flow_setup)
-     - 0.071 ns
+     - 0.036 ns
    * - Worst hold slack, fast corner (row flow_hold)
-     - 0.082 ns
+     - 0.107 ns
 
 Model records
 ~~~~~~~~~~~~~
@@ -763,8 +819,8 @@ Plots
 signoff run in ``build/signoff/fusarow``, the model's records in ``build/model/records`` and the
 wake-up waveform run. The plots here were drawn from the ``.ci/run`` of commit 16f7cf5, the
 ``make records`` run of commit f14cabd and a ``make wake-waveform`` run of commit 16f7cf5, so
-the access and wake-up plots differ from the tables above, which come from commit 48ea757, by the
-solver settings and circuits changed since: by up to 4 % in access and 1.5 % in wake-up time.
+the access and wake-up plots differ from the tables above, which come from commit 9d62ef4, by the
+solver settings and circuits changed since: by up to 1.5 % in access and 1 % in wake-up time.
 ``make doc/array_layout.png`` and ``make doc/bitcell_tile.png`` draw the last two.
 
 .. figure:: access_time.png

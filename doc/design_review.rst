@@ -207,10 +207,11 @@ the cell margins and a 60 µs sleep at ff and fs.
      - The sleep bench held one periphery state, and other held data drew 1.541 µA at ff against
        its 1.50 µA.
      - low
-     - The ``sleep`` bench sleeps twice, first with Q all ones after a read, then with Q all
-       zeros after a write of ones to another row and column, and reports the larger current. A
-       1 ns time grid holds the accesses, and the step grows to 10 ns only in sleep.
-     - Row ``sleep_current`` at ff, which also prints both currents.
+     - The ``sleep`` bench sleeps with Q all ones after a read, then after a wake-up that SLEEP
+       cuts (H1), then with Q all zeros after a write of ones to another row and column, and
+       reports the largest current. A 1 ns time grid holds the accesses, and the step grows to
+       10 ns only in sleep.
+     - Row ``sleep_current`` at ff, which also prints each current.
 
 Layout plan
 -----------
@@ -398,15 +399,15 @@ second reading of G2, G3 and G9, in which the power gate was run alone at the fi
        breakdown.
      - medium
      - None yet. The capture flops and the access state move behind the header when the sequencer
-       is split into an always-on and a gated block. The sleep row keeps 22 % margin meanwhile.
+       is split into an always-on and a gated block. The sleep row keeps 20 % margin meanwhile.
      - Rows ``sleep_current`` and ``model_sleep_current`` at ff.
    * - G6
      - The CLK period of the pin rules (10 ns) came from no sweep.
      - low
      - ``make period`` walks the ``access`` bench's period down in 0.5 ns steps at each corner until
-       a figure is missed or an access is not run. The least period is 8.5 ns at ss, set by the
-       slow read's self-timed cycle, and the pin rules keep 10 ns with 1.5 ns of margin. Setup and
-       hold sweeps come with the macro's timing views.
+       a figure is missed or an access is not run. The pin rules keep 10 ns, which holds READY high
+       at least 1 ns before every edge, since a slow read's cycle at ss ends 7.64 ns after CLK
+       rising. Setup and hold sweeps come with the macro's timing views.
      - The ``access`` bench runs at the rule's 10 ns at every corner and counts every access that
        runs (``accesses_run``). The sweep's record is in the datasheet.
    * - G7
@@ -447,3 +448,24 @@ second reading of G2, G3 and G9, in which the power gate was run alone at the fi
      - ``signoff sim`` of ``access`` in a scratch configuration with the extra corners, with the
        ideal capacitor still in place: ff and ff with wcs capacitors on the working tree before
        commit ebe4715, ff_wcs on commit a80b494. The crossings ran again with the dummy gates.
+
+Sleep during the wake-up
+------------------------
+
+The landed sequencer was run in Icarus with the model while SLEEP rose again during a wake-up.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 8 30 27
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run
+   * - H1
+     - SLEEP during the wake-up's replica-only cycle isolated its DONE, so the header stayed on
+       (241 µA at ff).
+     - high
+     - A started wake cycle ends (DONE seen, RWL low) before isolation and header act.
+     - ``seq_tb``'s wake-up sweeps. Rows ``sleep_current`` and ``sleep_during_wake_cycle``.

@@ -506,6 +506,29 @@ Hold missed on the sampled inputs in the flow
    0.093 ns followed, by hand and in the CI of 16f7cf5. The SLEEP and WLEN exceptions of the SDC were written after negative slack
    showed on those paths, and each carries its reason from the logic.
 
+SLEEP during the wake-up's replica-only cycle (H1)
+   ``seq_tb`` on the RTL and the netlist with the model, SLEEP raised again at every 50 ps of a
+   wake-up: from 2.45 to 3.60 ns after SLEEP fell, between PWR_OK and the cycle's DONE, HDR never
+   rose, and RCLAMP rose with RWLEN high (127 failed checks on the RTL, 128 on the netlist).
+   SLEEP raised the isolation input at once, so DONE was forced low at its isolation gate, the
+   wake-cycle latch was never cleared, precharge stayed off, and sleep entry never came. In the
+   ``sleep`` bench at ff (``signoff sim``, extracted array) SLEEP raised 1.37 ns after it fell,
+   0.48 ns after PWR_OK, left the header on with VDDP at 1.30 V, and the macro drew 241.14 µA
+   through that sleep. Fix: SLEEP raises the isolation only while neither WAKE_BUSY nor WAKE_DONE
+   is set, so a started cycle runs to its DONE, and sleep entry, which waits for DONE low, RWLOFF
+   high and PRE_N low, resets WAKE_DONE before the isolation, RCLAMP and HDR rise. The same sleep
+   then drew 1.527 µA with VDDP settled at 0.178 V, and every ``seq_tb`` check passed on both
+   views.
+
+Cut wake-up outside its window in the sleep bench
+   ``sleep`` bench at ff (``signoff sim``, extracted array), first version: SLEEP rose again
+   0.75 ns after it fell and reached the pins 0.86 to 0.89 ns after the fall, before PWR_OK at 0.90
+   to 0.94 ns, because VDDP had decayed to 0.178 V over 20 µs of sleep. DONE's first rise after the
+   fall was a pulse during the VDDP ramp, at 0.53 to 0.55 ns. ``sleep_in_wake_cycle`` read 0 on the
+   landed sequencer and on the mended one, so
+   the case tested nothing. Fix: SLEEP rises again 1.25 ns after the fall (1.37 to 1.39 ns at the
+   pins), and the cycle's DONE is its first rise after PWR_OK (1.78 to 1.79 ns).
+
 Model
 -----
 

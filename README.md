@@ -42,40 +42,36 @@ sg13g2_stdcell at build time and simulated as transistors in every macro bench.
 
 ## Results
 
-The figures below come from one `.ci/run` on a clean clone of commit 48ea757, with `../shared`
-beside it and an empty HOME, on eight cores, unless a row names another run. It ended with exit 2:
-SIGNOFF FAIL for the macro, where 34 of 35 specification items passed and `function_typical` had no
-figure, because both of its `march` runs stopped with 'timestep too small' under trapezoidal
-integration, and SIGNOFF PASS for the array. The march deck was then moved to Gear integration, and
-its two runs at tt, made through `signoff sim` on the same circuits, give the `function_typical`
-figures below. The whole `.ci/run` was not repeated on that change (`doc/failures.rst`).
-Every macro bench in it simulates the array as its extracted layout (capacitance only) and every
-other block as its schematic, with the kit's devices and estimated wire loads outside the array.
-signoff's report labels these rows "on the schematic", because the periphery has no layout. The cell
-margin rows run the halfcell schematic, as the specification asks.
+The figures below come from one `.ci/run` on a clean clone of commit 9d62ef4, with `../shared`
+beside it and an empty HOME, on eight cores, unless a row names another run. It ended with
+SIGNOFF PASS for the macro (36 of 36 specification items, 5 of 5 faults) and for the array. Every
+macro bench in it simulates the array as its extracted layout (capacitance only) and every other
+block as its schematic, with the kit's devices and estimated wire loads outside the array.
+signoff's report labels these rows "on the schematic", because the periphery has no layout. The
+cell margin rows run the halfcell schematic, as the specification asks.
 
 ### Specification rows
 
 | Row | Limit | Figure | Where | Bench | Status |
 |---|---|---|---|---|---|
-| access_fast | at most 5 ns | 2.96 ns | ss | access | met, extracted array |
-| access_slow | at most 10 ns | 3.52 ns | ss | access | met, extracted array |
+| access_fast | at most 5 ns | 2.90 ns | ss | access | met, extracted array |
+| access_slow | at most 10 ns | 3.47 ns | ss | access | met, extracted array |
 | split_slow | at least 120 mV | 329 mV | sf | access | met, extracted array |
 | function_corners | 0 errors | 0 | every corner | access | met, extracted array |
-| function_typical | 0 errors | 0 | tt, both speeds (36 reads each) | march | met, extracted array, `signoff sim` of the Gear march deck after the CI run (the CI run's march stopped) |
+| function_typical | 0 errors | 0 | tt, both speeds (36 reads each) | march | met, extracted array |
 | rsnm_4sigma | at least 40 mV | 57.9 mV | ff, sample 2 | snm | met, schematic with mismatch |
 | wm_4sigma | at least 100 mV | 309.4 mV | ss, sample 1 | wm | met, schematic with mismatch |
-| wake | at most 20 ns | 10.71 ns | ss | wake | met, extracted array; 10.81 ns at the crossing ss_hot (`doc/crossings.rst`), the worst case, off the corners |
+| wake | at most 20 ns | 10.48 ns | ss | wake | met, extracted array |
 | retention | 1 | 1 | every corner | wake | met, extracted array |
-| sleep_current | at most 2 uA | 1.580 uA | ff | sleep | met, extracted array |
-| supply_current | at most 400 uA | 267 uA | tt | power | met, extracted array |
-| model_agreement | at most 15 % | 1.60 % | tt | model | met, model from block simulations against one read of the macro, extracted array |
+| sleep_current | at most 2 uA | 1.592 uA | ff | sleep | met, extracted array, largest of three sleeps |
+| supply_current | at most 400 uA | 265.8 uA | tt | power | met, extracted array |
+| model_agreement | at most 15 % | 0.42 % | fs | model | met, model from block simulations against one read of the macro, extracted array |
 | logic_bench | 0 failures | 0 | RTL and netlist | seq_tb | met, Icarus around the model |
 | logic_reset | 0 unknown outputs | 0 | RTL and netlist | seq_tb | met, Icarus around the model |
 | flow_violations | 0 | 0 | | seq_flow | met, routed sequencer |
-| flow_setup | at least 0 ns | 0.071 ns | slow Liberty corner, 1.08 V, 125 °C | seq_flow | met, routed sequencer |
-| flow_hold | at least 0 ns | 0.082 ns | fast Liberty corner, 1.32 V, -40 °C | seq_flow | met, routed sequencer |
-| wake_stretch (stretch) | at most 10 ns | 10.71 ns | ss | wake | missed at ss after three recorded attempts, met at tt, ff, sf and fs; also missed at the crossings ss_hot and ss_bcs |
+| flow_setup | at least 0 ns | 0.036 ns | slow Liberty corner, 1.08 V, 125 °C | seq_flow | met, routed sequencer |
+| flow_hold | at least 0 ns | 0.107 ns | fast Liberty corner, 1.32 V, -40 °C | seq_flow | met, routed sequencer |
+| wake_stretch (stretch) | at most 10 ns | 10.48 ns | ss | wake | missed at ss after three recorded attempts, met at tt, ff, sf and fs |
 | rsnm_6sigma (stretch) | at least 0 mV | 28.9 mV | ff, sample 2 | snm | met, schematic with mismatch |
 | array_function (array) | 0 errors | 0 | every corner | array_rw | met, extracted array |
 
@@ -88,7 +84,7 @@ These rows are the project's own (`doc/design_review.rst`).
 
 | Row | Limit | Figure | Where | Bench | Status |
 |---|---|---|---|---|---|
-| wl_sae_ratio | 1.8 to 2.2 | 1.92 to 2.10 | fs, sf | access | met, extracted array |
+| wl_sae_ratio | 1.8 to 2.2 | 1.92 to 2.09 | fs, sf | access | met, extracted array |
 | precharge_after_wl | at least 0 ns | 0.57 ns | ff | access | met, extracted array |
 | precharge_after_sae | at least 0 ns | 0.16 ns | ff | access | met, extracted array |
 | split_gain | at least 1.3 | 1.61 | sf | access | met, extracted array |
@@ -105,56 +101,75 @@ These rows are the project's own (`doc/design_review.rst`).
 | column_function | 0 errors | 0 | every corner | column | met, schematic |
 | function_mismatch | 0 errors | 0 | ss and sf, 2 samples each | access | met, extracted array with mismatch |
 | sleep_before_write | 0 wrong words | 0 (the word was written whole) | ss | sleep_write | met, extracted array |
-| model_sleep_current | at most 2 µA | 1.741 µA | ff, 85 °C | model_sleep | met, model from block simulations |
+| sleep_during_wake_cycle | 1 | 1 (SLEEP 1.39 ns after it fell, between PWR_OK at 0.94 ns and DONE at 1.78 ns) | ff | sleep | met, extracted array |
+| model_sleep_current | at most 2 µA | 1.755 µA | ff, 85 °C | model_sleep | met, model from block simulations |
 | lub_tie_distance (array) | at most 20 µm | 8.017 µm | | rules | met, drawn array |
 | wide_metal_spacing (array) | 0 | 0 | | rules | met, drawn array |
 
 ### Access at each corner
 
-The access bench clocks at 10 ns, the least period of the pin rules. It reads the farthest cell at
+The access bench clocks at 10 ns, the CLK period of the pin rules. It reads the farthest cell at
 both speeds, writes, checks that Q holds, and reads again. It adds one error unless the slow split
 is at least 1.3 times the fast one, and one for every access that does not raise DONE. Every run
 ran all eight accesses.
 
 | Corner | t_fast_ns | t_slow_ns | split_fast_mv | split_slow_mv | wl_sae_ratio | split_gain | pre_after_wl_ns | pre_after_sae_ns | errors |
 |---|---|---|---|---|---|---|---|---|---|
-| tt | 1.80 | 2.15 | 268 | 589 | 2.00 | 2.20 | 0.78 | 0.21 | 0 |
-| ss | 2.96 | 3.52 | 220 | 379 | 2.04 | 1.73 | 1.18 | 0.31 | 0 |
-| ff | 1.24 | 1.50 | 281 | 632 | 1.94 | 2.25 | 0.57 | 0.16 | 0 |
-| sf | 2.27 | 2.72 | 204 | 329 | 2.10 | 1.61 | 0.94 | 0.26 | 0 |
-| fs | 2.35 | 2.79 | 275 | 652 | 1.92 | 2.37 | 1.02 | 0.29 | 0 |
+| tt | 1.77 | 2.11 | 268 | 589 | 1.99 | 2.19 | 0.78 | 0.22 | 0 |
+| ss | 2.90 | 3.47 | 219 | 376 | 2.04 | 1.71 | 1.19 | 0.31 | 0 |
+| ff | 1.22 | 1.48 | 281 | 632 | 1.94 | 2.25 | 0.57 | 0.16 | 0 |
+| sf | 2.23 | 2.67 | 204 | 329 | 2.09 | 1.61 | 0.95 | 0.26 | 0 |
+| fs | 2.29 | 2.74 | 275 | 652 | 1.92 | 2.37 | 1.02 | 0.29 | 0 |
 
-The second replica word line is loaded by 128 dummy pass-gate gates in place of the 32 fF
-capacitor of the CI of commit b8ec0ad. Their gate charge grows from ss to ff with the word line's,
-so the speed ratio is 2.00 at tt and 1.92 to 2.10 over the corners (1.86 to 2.04 with the
-capacitor), and the slow splits grew (329 mV against 319 mV at sf). The fast access at ss moved
-from 2.91 to 2.96 ns and the slow access from 3.43 to 3.52 ns. The sequencer's BUSY flop now also
-feeds READY, and the two causes of the move were not run apart.
+The second replica word line is loaded by 128 dummy pass-gate gates, whose gate charge grows from
+ss to ff with the word line's, so the speed ratio is 1.99 at tt and 1.92 to 2.09 over the corners.
+Against the CI of commit 48ea757 the fast access at ss fell from 2.96 to 2.90 ns and the slow
+access from 3.52 to 3.47 ns. The only change to the circuit between the two is the sequencer's
+isolation term, which Yosys synthesised again, and the cause of the move was not run apart.
 
 With the kit's mismatch on every transistor (row function_mismatch), the four runs read every bit
 correctly. The speed ratio of these runs is not judged by the row wl_sae_ratio, which has no
-samples, and reaches 2.17 at sf.
+samples, and reaches 2.14 at sf. With the same seeds, these runs differ from those of the CI of
+commit 48ea757 (split_slow_mv 284 against 395 at ss, sample 1). The synthesised sequencer, and with
+it the macro's device list, changed between the two, and the cause was not run apart.
 
 | Run | t_fast_ns | split_fast_mv | split_slow_mv | wl_sae_ratio | errors |
 |---|---|---|---|---|---|
-| ss, sample 1 | 2.90 | 210 | 395 | 2.10 | 0 |
-| ss, sample 2 | 3.01 | 215 | 341 | 2.09 | 0 |
-| sf, sample 1 | 2.25 | 193 | 332 | 2.16 | 0 |
-| sf, sample 2 | 2.29 | 192 | 324 | 2.17 | 0 |
+| ss, sample 1 | 2.91 | 193 | 284 | 2.07 | 0 |
+| ss, sample 2 | 2.86 | 207 | 303 | 2.08 | 0 |
+| sf, sample 1 | 2.24 | 174 | 299 | 2.14 | 0 |
+| sf, sample 2 | 2.22 | 187 | 303 | 2.14 | 0 |
 
-### Least CLK period
+### CLK period
 
-`make period` runs the access bench at each corner and walks its CLK period down in 0.5 ns steps
-from a period that passes until a figure is missed or an access is refused. It ran on the working
-tree before commit 661853a, with 136 dummy gates on the second replica word line in place of the
-final 128. In every failing run the second of the two slow reads found READY low and was refused,
-because the slow read's cycle ends only after both replica sections are precharged again. The pin
-rules keep 10 ns, 1.5 ns above the slowest corner.
+The pin rules ask for a CLK period of at least 10 ns. At every corner that period keeps READY high
+for at least 1 ns before the next edge, as the READY-to-CLK rule asks, because the longest
+self-timed cycle, a slow read's at ss, ends 7.64 ns after CLK rising. A slow read's cycle ends
+only after both replica sections are precharged again. The access bench prints the cycle of its
+timed fast read (after a fast read) and of its timed slow read (after a slow read), from CLK
+rising to READY rising at the pins.
 
 | Corner | tt | ss | ff | sf | fs |
 |---|---|---|---|---|---|
-| Least period that passed | 5.5 ns | 8.5 ns | 4.0 ns | 7.0 ns | 7.0 ns |
-| Next step down, refused | 5.0 ns | 8.0 ns | 3.5 ns | 6.5 ns | 6.5 ns |
+| cycle_fast_ns | 3.94 | 6.38 | 2.76 | 4.95 | 5.09 |
+| cycle_slow_ns | 4.73 | 7.64 | 3.31 | 5.88 | 6.12 |
+| READY high before the next edge at 10 ns | 5.27 ns | 2.36 ns | 6.69 ns | 4.12 ns | 3.88 ns |
+
+`make period` runs the access bench at each corner and walks its CLK period down in 0.5 ns steps
+from a period that passes until a figure is missed or an access is refused. The table below is its
+record of an earlier tree, before commit 661853a, with 136 dummy gates on the second replica word
+line in place of the final 128. In every failing run the second of the two slow reads found READY
+low and was refused. The sweep judged only whether every access ran, not the READY-to-CLK rule, so
+its periods are not periods that you can use. Its 8.5 ns at ss breaks that rule. In `signoff sim`
+runs of the access bench at ss with an 8.5 ns period, the slow read that follows a slow read was
+still taken and every access ran, but its edge came only 0.86 ns after READY rose with the present
+sequencer and 0.71 ns after with the sequencer of commit dada7a9. Against the cycles above, its
+periods at tt, ff and fs also leave READY high for less than 1 ns before the edge.
+
+| Corner | tt | ss | ff | sf | fs |
+|---|---|---|---|---|---|
+| Least period that passed, earlier tree | 5.5 ns | 8.5 ns | 4.0 ns | 7.0 ns | 7.0 ns |
+| Next step down, refused, earlier tree | 5.0 ns | 8.0 ns | 3.5 ns | 6.5 ns | 6.5 ns |
 
 ### Cell margins
 
@@ -180,22 +195,27 @@ and SLEEP clears, since READY now falls in every access.
 
 | Corner | t_wake_ns | after 1 µs of sleep | from a collapsed VDDP | retained |
 |---|---|---|---|---|
-| tt | 7.15 | 6.53 | 7.15 | 1 |
-| ss | 10.71 | 9.85 | 10.71 | 1 |
-| ff | 5.41 | 4.94 | 5.41 | 1 |
-| sf | 8.53 | 7.90 | 8.53 | 1 |
-| fs | 8.93 | 8.12 | 8.93 | 1 |
+| tt | 7.01 | 6.38 | 7.01 | 1 |
+| ss | 10.48 | 9.60 | 10.48 | 1 |
+| ff | 5.31 | 4.86 | 5.31 | 1 |
+| sf | 8.41 | 7.71 | 8.41 | 1 |
+| fs | 8.75 | 7.91 | 8.75 | 1 |
 
-The wake-up times are 0.5 to 0.9 % longer than in the CI of commit b8ec0ad (10.66 to 10.71 ns at
-ss). Run once at the four crossings outside CI (`doc/crossings.rst`), the wake bench gave its worst
-figure at ss_hot, 10.81 ns, off the corners that CI runs, and met every wake row there. The
-wake_stretch row is missed at ss after three recorded attempts (`doc/failures.rst`).
+The wake-up times are 0.2 ns shorter at ss than in the CI of commit 48ea757 (10.71 ns), with only
+the sequencer changed. The wake bench ran once at the four crossings outside CI
+(`doc/crossings.rst`) on the circuits of commit 661853a, before the present isolation term, and
+gave its worst figure at ss_hot, 10.81 ns, off the corners, meeting every wake row there. The
+crossings were not run again with the present sequencer. The wake_stretch row is missed at ss after
+three recorded attempts (`doc/failures.rst`).
 
-The sleep bench at ff sleeps twice and reports the larger settled current: 1.514 µA with Q all
-ones after a read, 1.580 µA with Q all zeros after a write of ones. VDDP settles at 0.178 V and
-drifts by 0.047 mV/µs over the last 2 µs of each 20 µs sleep. The power bench gave 267 µA at tt,
-against 236 µA in the CI of commit b8ec0ad. READY, the accept gate and the capture enable's buf_4
-now switch in every access, and the share of each change in the rise was not run apart.
+The sleep bench at ff sleeps three times for 20 µs with CLK stopped and reports the largest
+settled current: 1.527 µA with Q all ones after a read, 1.527 µA after a wake-up into whose
+replica-only cycle SLEEP rises again, and 1.592 µA with Q all zeros after a write of ones. In the
+cut wake-up SLEEP reaches the pins 1.39 ns after it fell, between PWR_OK at 0.94 ns and the
+cycle's DONE at 1.78 ns (row sleep_during_wake_cycle), and the cycle ends before the header turns
+off. VDDP settles at 0.178 V and drifts by 0.047 mV/µs over the last 2 µs of each sleep. Hold CLK
+still while SLEEP is high, because the sequencer stays on VDD and a running CLK adds its switching
+current. The power bench gave 265.8 µA at tt.
 
 The power gate bench charges VDDP from 0 V through the header, driven by the sequencer's gate and
 the macro's buf_4, into the macro's own VDDP side: the row decoder, the column blocks, the sense
@@ -223,29 +243,34 @@ VDDP collapsed, to the first read clocked 1 ns after READY, and the sleep curren
 
 | Corner | Fast access, model | Fast access, transistors | access_fast_error_pct | Slow access, model | Wake-up, model | Sleep current, model, 85 °C |
 |---|---|---|---|---|---|---|
-| tt | 1.748 ns | 1.776 ns | 1.60 | 2.119 ns | 6.82 ns | 0.247 µA |
-| ss | 2.887 ns | 2.897 ns | 0.36 | 3.462 ns | 10.36 ns | 0.029 µA |
-| ff | 1.208 ns | 1.213 ns | 0.44 | 1.477 ns | 5.14 ns | 1.741 µA |
-| sf | 2.216 ns | 2.243 ns | 1.19 | 2.671 ns | 8.24 ns | 0.355 µA |
-| fs | 2.261 ns | 2.255 ns | 0.28 | 2.733 ns | 8.52 ns | 0.291 µA |
+| tt | 1.727 ns | 1.724 ns | 0.19 | 2.098 ns | 6.70 ns | 0.252 µA |
+| ss | 2.821 ns | 2.833 ns | 0.42 | 3.399 ns | 10.13 ns | 0.033 µA |
+| ff | 1.192 ns | 1.193 ns | 0.10 | 1.461 ns | 5.05 ns | 1.755 µA |
+| sf | 2.195 ns | 2.203 ns | 0.38 | 2.651 ns | 8.09 ns | 0.360 µA |
+| fs | 2.222 ns | 2.213 ns | 0.42 | 2.696 ns | 8.35 ns | 0.299 µA |
 
-The model's READY now rises without the wake-up handshake after an access, as the sequencer's
-does, and keeps the handshake after sleep. The single read of the model bench follows a read of
+The model's READY rises without the wake-up handshake after an access, as the sequencer's does,
+and one handshake after the wake-up cycle's DONE after sleep. In the model's wake-up cycle RWLOFF
+falls while RWL is high, as in the replica. The single read of the model bench follows a read of
 the inverse word, where the access bench's timed read follows writes, so its transistor figure at
-ss is 2.90 ns against the access bench's 2.96 ns. The model's sleep current holds VDDP at 0 V,
-where the header leaks most, so at ff it reads 1.741 µA against the sleep bench's 1.580 µA with
+ss is 2.83 ns against the access bench's 2.90 ns. The model's sleep current holds VDDP at 0 V,
+where the header leaks most, so at ff it reads 1.755 µA against the sleep bench's 1.592 µA with
 VDDP settled. `doc/datasheet.rst` gives the model's records (sleep current against temperature,
 wake-up against the VDDP left, access time against supply), which were not run again.
 
 ### Sequencer logic and flow
 
-`seq_tb` passed 8022 checks on the RTL and 8022 on the netlist, with no failure and no unknown
+`seq_tb` passed 11794 checks on the RTL and 11794 on the netlist, with no failure and no unknown
 output after reset. Among them, CLK runs bursts of 24 reads and writes at both speeds at each
 period from 10 ns down to 1 ns in 0.5 ns steps, and every edge taken with READY high ran while
-every edge with READY low was refused (379 taken and 77 refused on each view in a run outside CI).
-`seq_flow` routed the sequencer with no violation, with a worst setup slack of 0.071 ns at the
-slow Liberty corner (1.08 V, 125 °C) and a worst hold slack of 0.082 ns at the fast one (1.32 V,
--40 °C), both with the 5 % derate.
+every edge with READY low was refused (379 taken and 77 refused on each view). At every 50 ps of
+the model's 4.25 ns wake-up, SLEEP rises again (86 cases), RST_N pulses low for 1 ns (87 cases) or
+a CLK edge comes with EN high (83 cases). Every case ends asleep with the header off, or awake
+with no word line run, no clamp rises while its word line is driven or still high, and the next
+wake-up and read work. `seq_flow` routed the sequencer with no violation, with a worst setup slack
+of 0.036 ns at the slow Liberty corner (1.08 V, 125 °C), on the path from EN through the capture
+enable to a capture flop, and a worst hold slack of 0.107 ns at the fast one (1.32 V, -40 °C),
+both with the 5 % derate.
 
 
 ## The drawn array
@@ -325,11 +350,12 @@ READY VDD VDDA VSS` in `ip/fusarow.sp`. Tie VDDA to VDD.
 
 | Timing rule | Value |
 |---|---|
-| CLK period | at least 10 ns (100 MHz), the least period of 8.5 ns at ss from `make period` with 1.5 ns of margin |
+| CLK period | at least 10 ns (100 MHz), which keeps READY high for at least 1 ns before every edge at every corner |
 | A CLK edge while READY is low | ignored, captures nothing |
 | SLEEP rising to the next CLK edge that it must block | at least 1 ns |
 | READY rising to the first CLK edge | at least 1 ns |
 | EN after SLEEP rises, and while RST_N is low | low until READY is high |
+| CLK while SLEEP is high | held low or high |
 | EN, WE, A, D and SPEED to CLK rising (setup) | at least 0.8 ns, the least that a bench has used (wake, every corner); no setup sweep has been run |
 | EN, WE, A, D and SPEED after CLK rising (hold) | at least 0.3 ns, the sequencer's flow constraint; every bench holds them for 5 ns |
 
@@ -375,12 +401,14 @@ accesses as data, one entry per access (slot, write or read, address, data and s
 `benches/sequence.ctl` turns that list into the waveform of every pin before the run. After the
 run, `benches/reads.ctl` checks each read against the bench's own copy of the array and checks that
 Q holds the last read word through every later write, `benches/qtime.ctl` times the last Q bit to
-change, `benches/edges.ctl` times the far word line, SAE and PRE_N of a read and keeps the least
-precharge gaps, `benches/ready.ctl` checks DONE, RWLOFF and PRE_N as READY rises, and
-`benches/cells.ctl` checks both storage nodes of every cell. Each of these is a loop of the ngspice
-control language over bits, reads or cells, and each has its tests in `tests/test_bench_measures.py`
-or `tests/test_wake_measures.py`. The macro benches start from the array contents of
-`benches/array_contents.inc`, which `scripts/gen_array.py` types out with the array's schematic.
+change, `benches/cycle.ctl` times an access's self-timed cycle from CLK to READY's return,
+`benches/edges.ctl` times the far word line, SAE and PRE_N of a read and keeps the least precharge
+gaps, `benches/ready.ctl` checks DONE, RWLOFF and PRE_N as READY rises, and `benches/cells.ctl`
+checks both storage nodes of every cell. Each of these is written in the ngspice control language,
+most of them as loops over bits, reads or cells, and each has its tests in
+`tests/test_bench_measures.py` or `tests/test_wake_measures.py`. The macro benches start from the
+array contents of `benches/array_contents.inc`, which `scripts/gen_array.py` types out with the
+array's schematic.
 
 The wake bench delays copies of READY in XSPICE buffers, through a flop that READY's first rise
 sets and SLEEP clears, so that its first CLK edge comes 1 ns after READY at its source (about 1.37 ns at the pins at ss), and its collapsed case uses a bench
@@ -397,45 +425,38 @@ deck, where every other bench runs at the default of 7.
 
 | Bench | Figures | Corners | CPU time of one run |
 |---|---|---|---|
-| access | t_fast_ns, t_slow_ns, split_slow_mv, errors, split_gain, wl_sae_ratio, the precharge gaps and accesses_run | all five, and ss and sf with two mismatch samples | 816 to 1000 s, mismatch samples 848 to 1051 s |
-| march | errors, over 32 writes, 32 reads and 4 writes and reads of the inverse | tt, once per speed | 4107 and 4226 s with Gear, in `signoff sim` with seven runs at a time; the trapezoidal runs of the CI run stopped after 2658 and 1814 s |
-| snm | rsnm_m4s_mv, rsnm_m6s_mv, distributions | all five, two samples | 54 to 66 s of wall time |
-| wm | wm_m4s_mv, distributions | all five, two samples | 83 to 125 s of wall time |
-| wake | t_wake_ns, retained, sleep_read_errors, first_read_errors, ready_order, wake_cycle | all five | 1081 to 1313 s |
-| sleep | i_sleep_ua in two held states, settled VDDP and its drift | ff | 1139 s |
-| power | i_supply_ua | tt | 823 s |
-| powergate | inrush_ma, vddp_ramp_ns, vddp_load_pf | all five | 76 to 86 s |
-| column | errors, split, SAE to Q, Q held through writes | all five | 53 to 65 s of wall time |
-| detector | rising and falling trip of PWR_OK, hysteresis, margin over the isolation gates | all five | 6 to 9 s of wall time |
-| array_rw | errors, reads, smallest split at SAE | all five (array configuration) | 1348 to 1745 s of wall time, two at a time beside the macro's runs |
+| access | t_fast_ns, t_slow_ns, split_slow_mv, errors, split_gain, wl_sae_ratio, the precharge gaps, cycle_fast_ns, cycle_slow_ns and accesses_run | all five, and ss and sf with two mismatch samples | 504 to 576 s, mismatch samples 463 to 492 s |
+| march | errors, over 32 writes, 32 reads and 4 writes and reads of the inverse | tt, once per speed | 2764 and 2856 s |
+| snm | rsnm_m4s_mv, rsnm_m6s_mv, distributions | all five, two samples | 35 to 40 s of wall time |
+| wm | wm_m4s_mv, distributions | all five, two samples | 58 to 65 s of wall time |
+| wake | t_wake_ns, retained, sleep_read_errors, first_read_errors, ready_order, wake_cycle | all five | 647 to 759 s |
+| sleep | i_sleep_ua over three sleeps, settled VDDP and its drift, sleep_in_wake_cycle | ff | 745 s |
+| power | i_supply_ua | tt | 465 s |
+| powergate | inrush_ma, vddp_ramp_ns, vddp_load_pf | all five | 29 to 35 s |
+| column | errors, split, SAE to Q, Q held through writes | all five | 21 to 23 s of wall time |
+| detector | rising and falling trip of PWR_OK, hysteresis, margin over the isolation gates | all five | 3 s of wall time |
+| array_rw | errors, reads, smallest split at SAE | all five (array configuration) | 764 to 1066 s of wall time, two at a time beside the macro's runs |
 | rules | largest LU.b tie distance, wide-metal spacing violations | one, repeated at each corner by signoff | 3 s of wall time |
-| model | the model's access time per speed, wake-up time and sleep current at -40, 27 and 85 °C, the transistor access time and access_fast_error_pct, and every parameter | all five | 631 to 808 s over its eight decks |
-| model_sleep | block leakage at -40, 27 and 85 °C and the model's sleep current | ff | 143 s |
-| sleep_write | wrong words after SLEEP rises 0.15 ns before a write's edge | ss | 287 s |
-| seq_tb | failures and unknown_outputs of the sequencer's logic bench, RTL and netlist | one | a few seconds of wall time |
-| seq_flow | route_violations, setup_slack_ns, hold_slack_ns | one | about 2 minutes of wall time on two threads |
+| model | the model's access time per speed, wake-up time and sleep current at -40, 27 and 85 °C, the transistor access time and access_fast_error_pct, and every parameter | all five | 380 to 436 s over its eight decks |
+| model_sleep | block leakage at -40, 27 and 85 °C and the model's sleep current | ff | 33 s |
+| sleep_write | wrong words after SLEEP rises 0.15 ns before a write's edge | ss | 111 s |
+| seq_tb | failures and unknown_outputs of the sequencer's logic bench, RTL and netlist | one | 3 s of wall time |
+| seq_flow | route_violations, setup_slack_ns, hold_slack_ns | one | 54 s of wall time on two threads |
 
-Every figure in that column comes from the `.ci/run` of commit 48ea757, with eight or nine runs at
-a time on eight cores, apart from the march's (see below). A CPU time is ngspice's own analysis
-time, printed by `rusage` at the end of each run, summed over the decks of a run for the model.
-Benches that print no `rusage` are given as the wall time of their run folder, from its first file
-to its last. The machine of that run has 2 GHz cores, on which the same decks take about twice the
-CPU time of the CI of commit b8ec0ad: the `access` deck of commit a80b494, unchanged since
-b8ec0ad, took 1005 CPU seconds at the crossing ff_wcs in a scratch run here, against 451 to 496 s
-for the access runs of that CI.
+Every figure in that column comes from the `.ci/run` of commit 9d62ef4, with eight or nine runs at
+a time on eight cores. A CPU time is ngspice's own analysis time, printed by `rusage` at the end of
+each run, summed over the decks of a run for the model. Benches that print no `rusage` are given
+as the wall time of their run folder, from its first file to its last. The same decks took about
+half the CPU time of the CI of commit 48ea757 (the `access` runs 504 to 576 s against 816 to
+1000 s), so the machine of that run was slower.
 
-The `.ci/run` of commit 48ea757 started at 19:50 on eight cores, on a clean clone with an empty
-HOME, beside one scratch access run for its first five minutes, and ended after about 83 minutes
-of wall time with exit 2. Its `times` line was not reached, so its CPU time is the sum of the runs'
-own: about 600 CPU minutes (access 138, array_rw 133 by wall time, wake 101, march 75, model 58,
-sleep 19, wm 17 by wall time, power 14, the fault runs 13, snm 10 by wall time, powergate 7,
-column and sleep_write 5 each). This is over the budget of 60 minutes and 350 CPU minutes, which
-the CI of commit b8ec0ad met in 48 minutes and 330 CPU minutes on a faster machine. The macro's
-spec check took 4431 s and its fault check 385 s, and the array's spec check 4654 s, in which two
-`array_rw` runs came within two minutes of signoff's default 30-minute time-out, so `array_rw` now
-has a 60-minute time-out. The march with Gear takes about 70 CPU minutes a run on this machine,
-against about 55 minutes for a trapezoidal run that goes through, so a whole `.ci/run` of the final
-commit is expected to take about 85 minutes of wall time and 630 CPU minutes here.
+The `.ci/run` of commit 9d62ef4 started at 08:14 on eight cores, on a clean clone with an empty
+HOME and nothing else running, and ended after 3100 s (51.7 minutes) of wall time with exit 0. Its
+`times` line gives 366.4 CPU minutes of user time and 0.8 of system time for its children, 367
+CPU minutes in all. That is inside the budget of 75 minutes of wall time and over the budget of
+350 CPU minutes, by 17 minutes. The largest shares are the march (94 CPU minutes over its two
+runs), `array_rw` (80 minutes by wall time), the access runs (76) and the wake runs (58). The
+macro's spec check took 2868 s and its fault check 191 s, and the array's spec check 2770 s.
 
 ## Planted faults
 
@@ -443,12 +464,12 @@ Each fault is a patch under `tests/faults/` that `signoff run` applies to a copy
 
 | Fault | Configuration | Slip | Aimed at | Status |
 |---|---|---|---|---|
-| colio_read_select_slip | fusarow | the read selects of the column pairs are decoded from the wrong polarity of CSEL | row column_function | caught by row column_function in the fault check of the CI run of 48ea757 (5 wrong bits at every corner) |
-| colio_write_mux_slip | fusarow | the true bitline of column 1 is wired to the complement data line | row column_function | caught by row column_function in the fault check of the CI run of 48ea757 (1 or 2 wrong bits at every corner) |
-| array_bitline_via_slip | array | the bitline Via1 is drawn in the q half of the cell only, so no BLB line reaches its pass gates | LVS | caught by LVS in the fault check of the array configuration in the CI run of 48ea757 |
-| sequencer_precharge_release_slip | fusarow | the precharge release of the wake cycle takes WAKE_DONE in place of WAKE_TAIL, so after wake-up PRE_N falls before RWLOFF shows the word line off | row logic_bench | caught by row logic_bench in the fault check of the CI run of 48ea757 (3298 failed checks over both views) |
-| fusarow_header_driver_supply_slip | fusarow | the header's gate driver sits on VDDP in place of VDD, so HDR falls with VDDP in sleep and the header turns back on | row model_sleep_current | caught by row model_sleep_current in the fault check of the CI run of 48ea757 (model sleep current 6503 µA at ff, with VDDP held at 0 V and the header on) |
-| powergate_header_width_slip | fusarow | the header is drawn 200 µm wide in place of 20 µm | row inrush | caught by row inrush in the fault check of the CI run of 48ea757 (12.66 mA at ff against 10 mA; 5.47 to 9.00 mA at the other corners, against 2.30 to 5.84 mA with the 20 µm header) |
+| colio_read_select_slip | fusarow | the read selects of the column pairs are decoded from the wrong polarity of CSEL | row column_function | caught by row column_function in the fault check of the CI run of 9d62ef4 (5 wrong bits at every corner) |
+| colio_write_mux_slip | fusarow | the true bitline of column 1 is wired to the complement data line | row column_function | caught by row column_function in the fault check of the CI run of 9d62ef4 (1 or 2 wrong bits at every corner) |
+| array_bitline_via_slip | array | the bitline Via1 is drawn in the q half of the cell only, so no BLB line reaches its pass gates | LVS | caught by LVS in the fault check of the array configuration in the CI run of 9d62ef4 |
+| sequencer_precharge_release_slip | fusarow | the precharge release of the wake cycle takes WAKE_DONE in place of WAKE_TAIL, so after wake-up PRE_N falls before RWLOFF shows the word line off | row logic_bench | caught by row logic_bench in the fault check of the CI run of 9d62ef4 (4326 failed checks over both views) |
+| fusarow_header_driver_supply_slip | fusarow | the header's gate driver sits on VDDP in place of VDD, so HDR falls with VDDP in sleep and the header turns back on | row model_sleep_current | caught by row model_sleep_current in the fault check of the CI run of 9d62ef4 (model sleep current 6503 µA at ff, with VDDP held at 0 V and the header on) |
+| powergate_header_width_slip | fusarow | the header is drawn 200 µm wide in place of 20 µm | row inrush | caught by row inrush in the fault check of the CI run of 9d62ef4 (12.66 mA at ff against 10 mA; 5.47 to 9.00 mA at the other corners, against 2.30 to 5.84 mA with the 20 µm header) |
 
 ## Files
 
